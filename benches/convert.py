@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Convert bench: the whole macro on transistors converting one DC level after wake."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import resource
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ratio_sar.waveform import (WaveformError, average_power, conversion_figures,  # noqa: E402
+                                ideal_code, read_codes, read_wrdata, rising_edges)
+
+PERIOD = 50e-9
+FIRST_EDGE = 10e-9
+# EN rises 2 ns after the third CLK rising edge, the synchronizer's slowest phase
+EN_RISE = FIRST_EDGE + 2 * PERIOD + 2e-9
+# Two frames after wake, plus the strobe of the second DONE
+STOP = EN_RISE + 43 * PERIOD + 5e-9
+MAX_STEP = 0.5e-9
+WAKE_LIMIT_LSB = 3
+
+DECK = """\
+* convert bench, vin = {vin}
+.include {header}
+.include {netlist}
+.include {top}
+
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vdd}
+Vrefp refp_src 0 {vref}
+Rrefp refp_src refp_l 5
+Lrefp refp_l refp 1n
+Vrefn refn_src 0 0
+Rrefn refn_src refn_l 5
+Lrefn refn_l refn 1n
+
+Vinp inp_src 0 {vinp}
+Rinp inp_src vinp 1k
+Vinn inn_src 0 {vinn}
+Rinn inn_src vinn 1k
+
+Vclk clk_src 0 pulse(0 {vdd} {first_edge} 1n 1n {half} {period})
+Rclk clk_src clk 50
+Ven en_src 0 pwl(0 0 {en_rise} 0 {en_end} {vdd})
+Ren en_src en 50
+
+Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 sar_adc
+Cload_done done 0 10f
+Cload_d9 d9 0 10f
+Cload_d8 d8 0 10f
+Cload_d7 d7 0 10f
+Cload_d6 d6 0 10f
+Cload_d5 d5 0 10f
+Cload_d4 d4 0 10f
+Cload_d3 d3 0 10f
+Cload_d2 d2 0 10f
+Cload_d1 d1 0 10f
+Cload_d0 d0 0 10f
+
+* The top plates and VCM start discharged, as after a long sleep
+.ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0
+* Array nodes float while VG and RUN are low; 1 Tohm to ground lets the operating point solve
+.options method=gear rshunt=1e12
+.save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk)
++ v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
+.tran 0.1n {stop} 0 {max_step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {waves} v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk) v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"convert: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None or value == "":
+        fail(f"{name} is not set")
+    return value
+
+
+def main():
+    work = pathlib.Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    try:
+        vin = float(environment("SIGNOFF_VIN"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        vref = float(environment("SIGNOFF_VREF"))
+    except ValueError as error:
+        fail(f"a parameter is not a number: {error}")
+
+    try:
+        expected = ideal_code(vin, vref)
+    except WaveformError as error:
+        fail(str(error))
+
+    deck = work / "convert.sp"
+    waves = work / "convert.dat"
+    log = work / "convert.log"
+    if waves.exists():
+        waves.unlink()
+    deck.write_text(DECK.format(
+        vin=vin, header=header, netlist=netlist, top=ROOT / "circuits" / "sar_adc.sp",
+        vdd=vdd, vref=vref, vinp=vref / 2 + vin / 2, vinn=vref / 2 - vin / 2,
+        first_edge=FIRST_EDGE, half=PERIOD / 2 - 1e-9, period=PERIOD,
+        en_rise=EN_RISE, en_end=EN_RISE + 1e-9, stop=STOP, max_step=MAX_STEP,
+        waves=waves))
+
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
+                            cwd=work, stdin=subprocess.DEVNULL)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}; see {log}")
+    trouble = re.search(r"(?im)^.*(error|timestep too small|simulation interrupted).*$", text)
+    if trouble:
+        fail(f"ngspice reported '{trouble.group(0).strip()}'; see {log}")
+
+    try:
+        data = read_wrdata(waves)
+        conversions = read_codes(data, vdd)
+    except WaveformError as error:
+        fail(str(error))
+    if len(conversions) < 2:
+        fail(f"{len(conversions)} DONE pulses in the run, two are needed")
+
+    time = data["time"]
+    en_edges = rising_edges(time, data["v(en)"], vdd / 2)
+    if len(en_edges) != 1:
+        fail(f"EN crossed VDD/2 upwards {len(en_edges)} times")
+
+    try:
+        worst, wake = conversion_figures(conversions[:2], expected, en_edges[0], WAKE_LIMIT_LSB)
+    except WaveformError as error:
+        fail(str(error))
+
+    # Power over the second frame, supplies and reference, clock and enable pins included
+    supply = -(vdd * data["i(vvdda)"] + vdd * data["i(vvddd)"] + vref * data["i(vrefp)"])
+    pins = -(data["v(clk)"] * data["i(vclk)"] + data["v(en)"] * data["i(ven)"])
+    first, second = conversions[0][0], conversions[1][0]
+    try:
+        active = average_power(time, supply + pins, first, second)
+    except WaveformError as error:
+        fail(str(error))
+
+    for number, (edge, code) in enumerate(conversions[:2], start=1):
+        print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}")
+    print(f"code_error_lsb = {worst}")
+    if wake is not None:
+        print(f"wake_ns = {wake * 1e9:.1f}")
+    else:
+        print("no conversion within 3 LSB, so wake_ns is not measured")
+    print(f"active_uw = {active * 1e6:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,198 @@
+Architecture
+============
+
+ratio-sar is a 10-bit, 1 MS/s fully differential SAR ADC for IHP SG13G2 on sg13_lv devices at
+1.2 V. It samples on the bottom plates of two split-MSB capacitor arrays, one a side, and
+resolves one bit a clock with a double-tail comparator. The digital control is synthesized to
+sg13g2 stdcells and simulated as transistors in every run of the whole macro.
+
+.. code-block:: text
+
+               VINP  VINN                 REFP REFN
+                |     |                     |    |
+          +-----+--+--+-----+     +---------+----+----------+
+          |sample_boot (x2) |VG   |          cdac            |  TOPP, TOPN
+          |  VG = VIN + VDD |---->| 515 + 515 cap_cmim units |-----------+
+          +-----------------+     | input, driver, top switch|           |
+                 ^ TRACK          +--------------------------+           v
+                 |                   ^ DACP/DACN, RUN  ^ VCM, VGT   +----------+
+          +------+------------+      |                 |            |comparator|
+          |     sar_core      |------+          +------+-----+      | + SR latch|
+          | (VDDD_SW, gated)  |<----------------|  vcm_gen   |      +----+-----+
+          +--+-------------+--+  CMPP, CMPN     +------------+           |
+             ^ GCLK, RST_N |  DATA, DONE          ^ EN, FAST, TRACK_TOP  |
+          +--+-------------+--+                                          |
+          | sar_wake (VDDD)   |  core_power: header and clamps on SLEEP  |
+          +-------------------+<-----------------------------------------+
+                ^ CLK, EN
+
+Conversion
+----------
+
+While TRACK is high, every bottom plate of the P array follows VINP through its own input
+switch and every bottom plate of the N array follows VINN, while both top plates are held at
+VCM. The top-plate switches open first, at the rising edge of clock 7, and the bottom plates
+are released half a clock later. The logic then drives each bottom plate to REFP or REFN, the
+N array always with the complement of the P array, and the comparator compares the two top
+plates once a clock. With a reference of Vref = REFP - REFN, the differential top-plate
+voltage is
+
+.. math::
+
+   V_{top,P} - V_{top,N} = (\mathrm{code} - 512)\,\frac{V_{ref}}{512} - v_{in}
+
+so one LSB is Vref / 512 = 1.953 mV differential and full scale is 2.0 V peak-to-peak.
+The comparator's positive input is TOPN, so CMPP high means that the input is above the trial
+level and the trial bit is kept.
+
+The split-MSB DAC
+-----------------
+
+The array ports the capacitor DAC of "Design Automation of Analog to Digital Converters based
+on Geometric Programming" (Purushothaman, Chapter 4, section 4.1), in which the MSB capacitor
+of a binary array is removed and three units make the LSB, so an N-bit array needs
+2^(N-1) + 3 units. Each side holds 515 cap_cmim units of 2.0 um x 2.0 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Units
+     - Tracking
+     - Conversion
+   * - D9 to D1
+     - 256 to 1
+     - VIN
+     - REFP if the bit is 1, else REFN
+   * - B
+     - 1, from V1
+     - VIN
+     - D0
+   * - C
+     - 1, from V1
+     - VIN
+     - REFN on the P array, REFP on the N array
+   * - V1
+     - 2 to the top plate
+     - VIN
+     - floating
+
+The bridge (two units from the top plate to V1, one from V1 to B, one from V1 to C) looks like
+one unit from the top plate, and B moves the top plate by half a unit, which is the LSB.
+Driving the two C nodes apart centres the transfer, so code 512 starts at vin = 0 and every
+test level lies in the middle of its code.
+
+Changes from the published DAC, and why:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - 10 bits instead of 12
+     - The macro's resolution.
+   * - A fully differential pair of arrays
+     - Rejects common-mode disturbances and doubles the signal swing at 1.2 V.
+   * - cap_cmim units of 2.0 um x 2.0 um
+     - The smallest unit whose mismatch keeps the MSB step's DNL sigma near 0.16 LSB.
+   * - sg13_lv switches at 1.2 V
+     - The kit's core devices; the input switches are bootstrapped to keep their resistance flat.
+   * - Bottom-plate input sampling
+     - The sampling instant is set by the top-plate switches, whose charge injection does not
+       depend on the signal.
+   * - Input switches on V1, B and C
+     - The bridge holds no charge from the last conversion.
+   * - C nodes of the two arrays driven apart
+     - Removes the half-LSB offset of the transfer.
+
+Frame timing
+------------
+
+A frame is 20 gated clocks of 50 ns, so EN held high gives 1 MS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Rising edge
+     - Falling edge
+   * - 0
+     - TRACK_TOP high
+     - TRACK high
+   * - 1 to 6
+     - tracking
+     -
+   * - 7
+     - TRACK_TOP low, the sampling instant
+     - TRACK low, the MSB trial is loaded into the register
+   * - 8
+     - RUN high, the DAC settles to the MSB trial
+     -
+   * - 9 to 18
+     - CMP_CLK high, one decision each, D9 first
+     - decision latched, next trial set, CMP_CLK low
+   * - 19
+     - RUN low, DONE high with the new DATA
+     -
+
+The successive-approximation register is clocked on the falling edge, so the MSB trial is
+loaded at the falling edge of clock 7 rather than at the rising edge of clock 8. This changes
+nothing on the array, because the drivers stay off until RUN rises. CMP_CLK is GCLK ANDed with
+an enable that only moves on the falling edge, so it cannot glitch.
+
+Wake and sleep
+--------------
+
+EN low gates CLK in front of every flop, holds the two-flop synchronizer in reset, raises
+SLEEP (which turns off the core header and clamps every net that leaves the core low) and
+disconnects the VCM divider. When EN rises, the divider and the fast-start divider turn on at
+once, the core supply returns, and RST_N releases the core two gated clocks later. FAST stays
+high for eight gated clocks after EN, counted by sar_wake from RST_N, so the fast-start branch
+is off 100 ns before the first sampling instant. The first DONE comes 22 clocks (1.10 us)
+after EN.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Supply
+   * - sample_boot (one a side)
+     - circuits/sample_boot.sp
+     - VDDA
+   * - cdac
+     - circuits/cdac.sp
+     - VDDA, REFP, REFN
+   * - comparator
+     - circuits/comparator.sp
+     - VDDA
+   * - vcm_gen
+     - circuits/vcm_gen.sp
+     - VDDA, REFP, REFN
+   * - core_power
+     - circuits/core_power.sp
+     - VDDD to VDDD_SW
+   * - sar_wake
+     - rtl/sar_wake.sv, synthesized
+     - VDDD
+   * - sar_core
+     - rtl/sar_core.sv, synthesized
+     - VDDD_SW
+   * - sar_adc
+     - circuits/sar_adc.sp
+     - top level
+
+The logic is synthesized by Yosys (scripts/synth.ys.in) to the typical sg13g2 Liberty, and
+scripts/netlist_spice.py writes each module as a SPICE subcircuit with the kit's pin order and
+an estimated wire load on every net.
+
+Logic flow
+----------
+
+The stock OpenROAD flow on the logic is not built yet. It must run sar_core and sar_wake as
+two blocks, each on its own supply net (VDDD_SW and VDDD), with GCLK and RST_N constrained
+between them, and report the total violations and the worst slack of both. Routing both
+modules as one block on either supply would pass the flow rows while breaking power-down.
