@@ -13,7 +13,7 @@ CORE_PORTS := gclk rst_n cmpp cmpn track track_top run cmp_clk dacp dacn data do
 # A level in the middle of code 566
 LEVEL ?= 0.10645
 
-.PHONY: all logic test pytest signoff convert-typical sleep-no-header crossings clean
+.PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late clean
 
 all: logic
 
@@ -44,14 +44,18 @@ signoff: logic
 
 # One conversion at the typical corner
 convert-typical: logic
-	signoff sim $(CONFIG) convert --corner typical --at vin=$(LEVEL)
+	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL)
 
 # Recorded runs outside CI; results go to runs/
 sleep-no-header: logic
-	signoff sim signoff/experiments.toml sleep_no_header --corner fast | tee runs/sleep_no_header.txt
+	sh scripts/experiment.sh tests/experiments/no_header.patch sleep fast | tee runs/sleep_no_header.txt
 
-crossings: logic
-	sh scripts/crossings.sh | tee runs/crossings.txt
+step: logic
+	signoff sim runs/experiments.toml step --corner typical --samples 0 -j 1 | tee runs/step.txt
+
+convert-en-late: logic
+	signoff sim runs/experiments.toml convert_en_late --corner typical --samples 0 -j 1 \
+	    --at vin=$(LEVEL) | tee runs/convert_en_late.txt
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Convert bench: the whole macro on transistors converting one DC level after wake."""
+import argparse
 import os
 import pathlib
 import re
@@ -60,10 +61,14 @@ Cload_d2 d2 0 10f
 Cload_d1 d1 0 10f
 Cload_d0 d0 0 10f
 
-* The top plates and VCM start discharged, as after a long sleep
-.ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0
-* Array nodes float while VG and RUN are low; 1 Tohm to ground lets the operating point solve
-.options method=gear rshunt=1e12
+* The top plates and VCM start discharged, as after a long sleep. The comparator's
+* set-reset latch starts in one state, since its operating point is otherwise metastable.
+.ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0
+
+* Array nodes float while VG and RUN are low; 1 Tohm to ground lets the operating point
+* solve. With the default reltol the steps in REFP current (FAST off, the sampling instant,
+* RUN) ended in 'timestep too small'.
+.options method=gear reltol=3e-4 rshunt=1e12
 .save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk)
 + v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
 .tran 0.1n {stop} 0 {max_step}
@@ -90,6 +95,15 @@ def environment(name):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--en-before-fall", type=float, default=None,
+                        help="raise EN this many seconds before a CLK falling edge (50 %% points)")
+    options = parser.parse_args()
+    en_rise = EN_RISE
+    if options.en_before_fall is not None:
+        falling = FIRST_EDGE + 1e-9 + (PERIOD / 2 - 1e-9) + 0.5e-9 + 2 * PERIOD
+        en_rise = falling - options.en_before_fall - 0.5e-9
+
     work = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -114,7 +128,7 @@ def main():
         vin=vin, header=header, netlist=netlist, top=ROOT / "circuits" / "sar_adc.sp",
         vdd=vdd, vref=vref, vinp=vref / 2 + vin / 2, vinn=vref / 2 - vin / 2,
         first_edge=FIRST_EDGE, half=PERIOD / 2 - 1e-9, period=PERIOD,
-        en_rise=EN_RISE, en_end=EN_RISE + 1e-9, stop=STOP, max_step=MAX_STEP,
+        en_rise=en_rise, en_end=en_rise + 1e-9, stop=STOP, max_step=MAX_STEP,
         waves=waves))
 
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
@@ -130,7 +144,11 @@ def main():
 
     try:
         data = read_wrdata(waves)
-        conversions = read_codes(data, vdd)
+        outputs = {"time": data["time"], "done": data["v(done)"]}
+        outputs.update({f"data{bit}": data[f"v(d{bit})"] for bit in range(10)})
+        conversions = read_codes(outputs, vdd)
+    except KeyError as error:
+        fail(f"waveform {error} is missing")
     except WaveformError as error:
         fail(str(error))
     if len(conversions) < 2:

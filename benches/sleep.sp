@@ -23,18 +23,19 @@ Ren en_src en 50
 
 Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 sar_adc
 
-.ic v(xadc.vddd_sw)=0
+.ic v(xadc.vddd_sw)=0 v(xadc.cmpp)=0
 * Array nodes float in sleep; 1 Tohm to ground lets the operating point solve
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear maxord=2 reltol=1e-4 rshunt=1e12
 .save i(vvdda) i(vvddd) i(vrefp)
-.tran 0.5n 1.2u 0 1n
+.tran 0.5n 0.8u 0 1n
 
-* Leakage after the first clocks have settled
-.meas tran idda avg i(vvdda) from=0.4u to=1.2u
-.meas tran iddd avg i(vvddd) from=0.4u to=1.2u
-.meas tran irefp avg i(vrefp) from=0.4u to=1.2u
 .control
 run
+
+* Leakage after the first clocks have settled
+meas tran idda avg i(vvdda) from=0.3u to=0.8u
+meas tran iddd avg i(vvddd) from=0.3u to=0.8u
+meas tran irefp avg i(vrefp) from=0.3u to=0.8u
 let supply = -(idda + iddd + irefp) * 1e6
 echo "supply_ua = $&supply"
 let analog = -idda * 1e6

@@ -42,8 +42,8 @@ First review of the plan
      - Divider enabled by raw EN, a fast-start divider of the same ratio while FAST is high
        (eight gated clocks), little decoupling on VCM.
      - ``convert`` started with VCM and the top plates at 0 V at every corner (row ``wake``),
-       ``vcm_wake`` bench (project row ``vcm_wake_error``), and the comparator at common modes
-       of 0.35 V and 0.65 V (project row ``comparator_delay_cm``).
+       ``vcm_wake`` bench (project row ``vcm_wake_error``), and the comparator bench, whose
+       ``delay_ns`` is the worst of common modes 0.35, 0.5 and 0.65 V (``comparator_delay``).
    * - R4
      - With TRACK rising before TRACK_TOP, floating top plates follow the input's change since
        the last sample, to -0.44 V and 1.44 V for a full-scale step, and the first frame after

@@ -1,0 +1,111 @@
+Design failures
+===============
+
+Each entry is a failure met while building the macro, with its cause and the fix now in the
+design. They are grouped by block.
+
+Logic and netlist
+-----------------
+
+Singular matrix in the first transistor run of the logic
+   The SPICE writer put a wire load on every named net of the Yosys netlist, including
+   names that no cell pin touches. Such a net is a node with only a capacitor, so the
+   operating point was singular. The writer now loads only nets that reach a cell pin or a
+   port.
+
+Net names of buses collapsed
+   Every bit of a multi-bit internal register got the same SPICE name, which shorted the
+   bits of the fast-start counter together. Bits now carry their index (``fast_count_2``).
+
+Operating point of the whole macro
+   With EN low every array node floats behind open switches, and the operating point of
+   the convert and sleep benches failed ("timestep too small" in the transient operating
+   point). The benches set ``rshunt=1e12``, which adds 1 Tohm from every node to ground,
+   about 1 pA at the supply and far below any current the benches measure.
+
+sample_boot
+-----------
+
+Cascode stress at turn-off
+   The discharge cascode saw 1.79 V drain to source because its tail went to VSS while VG was
+   still at VIN + VDD. The bottom plate now goes to VSS first, the discharge waits for a late
+   copy of TRACK, and a small PMOS holds the tail at VDD while tracking.
+
+Bottom plate below VSS at turn-on
+   The floating bottom plate was pulled to -0.3 V by the VG charging current, which put 1.5 V
+   on the TRACK-gated NMOS. An 8 um NMOS now holds the plate until the late copy of TRACK
+   rises, and only then is it connected to VIN.
+
+VG did not rise
+   With the bottom-plate precharge gated directly by TRACK, the pass PMOS gate could not be
+   pulled low against the top-referenced PMOS. The pull-down was widened, the PMOS weakened
+   and the precharge moved to the late signal.
+
+VG lagging at turn-off
+   A fast bottom-plate pull-down left VG 0.4 V behind the top plate, about 1.6 V across the
+   pass PMOS and the input switch. The pull-down gate now rises slowly (a weak PMOS in its
+   NAND) and the pass PMOS is 5 um wide.
+
+Bottom plate negative during discharge
+   The pass PMOS fought the discharge. A PMOS now pulls the pass gate to VDD when the
+   discharge starts.
+
+Internal nodes kicked past the rails
+   Stack nodes and small logic nodes were kicked 0.1 to 0.4 V past the rails by the TRACK
+   edges. Each now has a small cap_cmim, and the late copy of TRACK is delayed by a MIM load
+   instead of long-channel devices.
+
+Leakage at the limit
+   The first cut leaked 0.095 uA at the fast corner. Logic PMOS at L = 0.3 um and minimum
+   NMOS (whose off-current rises with L in this kit) brought it to 0.045 uA.
+
+Settling measured in the turn-off transient
+   The bench first read the settling error at TRACK's 50 % crossing, inside the turn-off
+   transient. It now reads it at the start of the falling edge.
+
+cdac and vcm_gen
+----------------
+
+Parameter named ``ln``
+   The driver's length parameter ``ln`` clashed with ngspice's natural-log function and every
+   device expression failed. The parameters are ``nlen`` and ``plen``.
+
+Bench step capped by the print step
+   ``.tran 0.05n`` also capped the maximum step at 0.05 ns, which made the settling bench
+   three times slower than needed. The benches use the converter's 0.5 ns maximum step.
+
+Unmatched node time constants
+   At the slow corner the narrow NMOS on D7 and D8 and the small PMOS on D5 and D6 gave time
+   constants up to 2.28 ns against 1.5 ns on D9. Those devices were widened and the long
+   channels retuned, to a worst of 1.96 ns at the slow corner.
+
+Operating point of vcm_wake at -40 C
+   Every array node floats while VG and RUN are low, and the operating point failed. The
+   bench sets ``rshunt=1e12``.
+
+REFP current of the divider
+   The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
+   from 13 to 11.5 um, for 12.9 uA.
+
+comparator
+----------
+
+Offset that depended on the held decision
+   With the set-reset latch gates on the latch nodes, the trip point moved with the held
+   state by 0.175 mV, because those gates' input capacitance depends on their state. Skewed
+   inverters now buffer the latch nodes in front of a NAND set-reset latch.
+
+First sizing missed the offset row
+   The first 30-sample run gave about 5 mV of offset sigma. The preamp gain was only about 5,
+   and the 2/0.13 um cross-coupled PMOS referred 0.39 of their threshold to the input. A 1 um
+   preamp tail for gain, 4/0.5 um latch switches, 4/0.26 um cross-coupled PMOS and a 1 um
+   latch tail gave 1.53 mV.
+
+Delay measured at the wrong trip point
+   The delay at the common-mode ends was first measured from the trip point found at the
+   nominal common mode, which moves by more than 1 mV in mismatch samples. Each common mode
+   now has its own trip-point search.
+
+Gate current shifted the input bias
+   With a 1 Gohm bias path in the bench, about 6 pA of gate current moved the inputs 6 mV
+   above VCM. The bias resistor is now 10 Mohm.
