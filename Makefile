@@ -38,9 +38,9 @@ pytest:
 
 # The whole sign-off; the verdict is its last line
 signoff: logic
-	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 # One conversion at the typical corner
 convert-typical: logic

@@ -146,8 +146,29 @@ XN VINN VGN TOPN DACN9 DACN8 DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0 VDD
 XMT_P TOPP VGT VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u  $ under 2 kohm at slow and -40 C
 XMT_N TOPN VGT VCM VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u
 
-* reference decoupling
-XCREF REFP REFN cap_cmim w=30u l=30u
+* reference decoupling, 20 pF
+* The bond wire's 1 nH against a small on-chip decap rang near 4 GHz with a Q of about 4
+* at every switching event. 20 pF brings the Q to about 1 with the 5 ohm source.
+XCREF1 REFP REFN cap_cmim w=26u l=26u
+XCREF2 REFP REFN cap_cmim w=26u l=26u
+XCREF3 REFP REFN cap_cmim w=26u l=26u
+XCREF4 REFP REFN cap_cmim w=26u l=26u
+XCREF5 REFP REFN cap_cmim w=26u l=26u
+XCREF6 REFP REFN cap_cmim w=26u l=26u
+XCREF7 REFP REFN cap_cmim w=26u l=26u
+XCREF8 REFP REFN cap_cmim w=26u l=26u
+XCREF9 REFP REFN cap_cmim w=26u l=26u
+XCREF10 REFP REFN cap_cmim w=26u l=26u
+XCREF11 REFP REFN cap_cmim w=26u l=26u
+XCREF12 REFP REFN cap_cmim w=26u l=26u
+XCREF13 REFP REFN cap_cmim w=26u l=26u
+XCREF14 REFP REFN cap_cmim w=26u l=26u
+XCREF15 REFP REFN cap_cmim w=26u l=26u
+XCREF16 REFP REFN cap_cmim w=26u l=26u
+XCREF17 REFP REFN cap_cmim w=26u l=26u
+XCREF18 REFP REFN cap_cmim w=26u l=26u
+XCREF19 REFP REFN cap_cmim w=26u l=26u
+XCREF20 REFP REFN cap_cmim w=26u l=26u
 
 * wire estimates
 CW_TOPP TOPP VSS 50f

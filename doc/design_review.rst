@@ -115,8 +115,9 @@ Second review of the plan
        every level, and a B node that never moves returns ideal + 1. Both pass the convert
        and agreement rows.
      - Hides a fault
-     - A project row at typical converts the middles of codes 510, 511, 512 and 513, each of
-       which must come out exact, so the four codes are consecutive and D0 takes both values.
+     - A project row at typical converts the middles of codes 511 (0111111111) and 512
+       (1000000000), each of which must come out exact. Every bit, D0 included, takes both
+       values, so a dead, stuck or reversed LSB path moves one of the two codes.
      - Project row ``convert_lsb``.
    * - S2
      - The stock flow ties every cell to one supply net. Routed as one block on VDDD_SW, EN low
