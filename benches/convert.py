@@ -66,9 +66,9 @@ Cload_d0 d0 0 10f
 .ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0
 
 * Array nodes float while VG and RUN are low; 1 Tohm to ground lets the operating point
-* solve. With the default reltol the steps in REFP current (FAST off, the sampling instant,
-* RUN) ended in 'timestep too small'.
-.options method=gear reltol=3e-4 rshunt=1e12
+* solve. With the default reltol and abstol, Newton stalled at clock edges ('timestep too
+* small' at the reference node); 100 pA of current tolerance is far below an LSB's charge.
+.options method=gear reltol=3e-4 abstol=1e-10 rshunt=1e12
 .save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk)
 + v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
 .tran 0.1n {stop} 0 {max_step}

@@ -24,7 +24,7 @@ Ren en_src en 50
 Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 sar_adc
 
 .ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0
-.options method=gear reltol=3e-4 rshunt=1e12
+.options method=gear reltol=3e-4 abstol=1e-10 rshunt=1e12
 .save v(xadc.topp) v(xadc.topn) v(done)
 * Through the second sampling instant, 1.56 us after EN
 .tran 0.1n 1.7u 0 0.5n

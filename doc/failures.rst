@@ -86,16 +86,17 @@ Operating point of vcm_wake at -40 C
 Reference ringing stopped the whole-macro run
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
    near 4 GHz with a Q of about 4 whenever FAST fell, the top plates were released or RUN
-   rose. ngspice stopped there with "timestep too small" (trouble at the reference node), at
-   the slow corner even with reltol = 3e-4, and the ringing would also have disturbed DAC
-   settling. The cdac now has 20 pF of cap_cmim between REFP and REFN, which brings the Q to
-   about 1, and the run at the slow corner went through the same events.
+   rose, which would disturb DAC settling. The cdac now has 20 pF of cap_cmim between REFP and REFN, which brings the Q to
+   about 1. This alone did not cure the stops (see the next entry).
 
 Default tolerances in the whole-macro run
-   With ngspice's default reltol of 1e-3 the convert run stopped with "timestep too small"
-   at the REFP current steps above. The convert bench uses Gear integration with
-   reltol = 3e-4. KLU was 27 % faster but its operating point failed in the sleep bench at
-   the fast corner, so the benches keep the default sparse solver.
+   With ngspice's default tolerances the convert run stopped with "timestep too small" at
+   clock edges, with the reference node named as the trouble, at every corner and for some
+   levels at typical too. Taking the inductor out did not help, while an abstol of 100 pA in
+   place of 1 pA did. The convert bench uses Gear integration with reltol = 3e-4 and
+   abstol = 1e-10, whose current tolerance integrates to far less than an LSB's charge. KLU
+   was 27 % faster but its operating point failed in the sleep bench at the fast corner, so
+   the benches keep the default sparse solver.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
