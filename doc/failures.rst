@@ -83,11 +83,11 @@ Operating point of vcm_wake at -40 C
    Every array node floats while VG and RUN are low, and the operating point failed. The
    bench sets ``rshunt=1e12``.
 
-Reference ringing stopped the whole-macro run
+Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
    near 4 GHz with a Q of about 4 whenever FAST fell, the top plates were released or RUN
-   rose, which would disturb DAC settling. The cdac now has 20 pF of cap_cmim between REFP and REFN, which brings the Q to
-   about 1. This alone did not cure the stops (see the next entry).
+   rose, which would disturb DAC settling. The cdac now has 20 pF of cap_cmim between REFP
+   and REFN, which brings the Q to about 1.
 
 Default tolerances in the whole-macro run
    With ngspice's default tolerances the convert run stopped with "timestep too small" at
@@ -97,6 +97,14 @@ Default tolerances in the whole-macro run
    abstol = 1e-10, whose current tolerance integrates to far less than an LSB's charge. KLU
    was 27 % faster but its operating point failed in the sleep bench at the fast corner, so
    the benches keep the default sparse solver.
+
+   This was not enough. In the CI run of this revision 22 of the 30 convert runs still
+   stopped the same way (3 typical, 9 slow, all 10 fast). A shunt of 10 Gohm from every node
+   (rshunt = 1e10, in place of 1e12) ran through the stopping points at typical (162 ns) and
+   fast (285 ns) in short runs, while a 50 ohm damping resistor across the bond inductance,
+   a larger gmin, more Newton iterations (itl4) and removing the inductor did not. The
+   10 Gohm shunt moves a floating top plate by about 9 uV over a conversion. It has not
+   been run over every level and corner yet, so the bench still carries 1e12.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
