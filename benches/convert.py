@@ -16,12 +16,17 @@ from ratio_sar.waveform import (WaveformError, average_power, conversion_figures
 
 PERIOD = 50e-9
 FIRST_EDGE = 10e-9
-# EN rises 2 ns after the third CLK rising edge, the synchronizer's slowest phase
-EN_RISE = FIRST_EDGE + 2 * PERIOD + 2e-9
-# Two frames after wake, plus the strobe of the second DONE
-STOP = EN_RISE + 43 * PERIOD + 5e-9
-MAX_STEP = 0.5e-9
+# EN rises 2 ns after the first CLK rising edge, the synchronizer's slowest phase
+EN_RISE = FIRST_EDGE + 2e-9
+# The first DONE comes 22 clocks after EN, each later one 20 clocks on
+FIRST_FRAME_CLOCKS = 23
+FRAME_CLOCKS = 20
+STROBE_MARGIN = 5e-9
 WAKE_LIMIT_LSB = 3
+
+# Simulator settings of every convert run, chosen by the sweep in runs/
+OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 rshunt=1e10"
+MAX_STEP = 2e-9
 
 DECK = """\
 * convert bench, vin = {vin}
@@ -65,10 +70,7 @@ Cload_d0 d0 0 10f
 * set-reset latch starts in one state, since its operating point is otherwise metastable.
 .ic v(xadc.vcm)=0 v(xadc.topp)=0 v(xadc.topn)=0 v(xadc.cmpp)=0
 
-* Array nodes float while VG and RUN are low; 1 Tohm to ground lets the operating point
-* solve. With the default reltol and abstol, Newton stalled at clock edges ('timestep too
-* small' at the reference node); 100 pA of current tolerance is far below an LSB's charge.
-.options method=gear reltol=3e-4 abstol=1e-10 rshunt=1e12
+.options {options}
 .save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk)
 + v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
 .tran 0.1n {stop} 0 {max_step}
@@ -98,10 +100,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--en-before-fall", type=float, default=None,
                         help="raise EN this many seconds before a CLK falling edge (50 %% points)")
+    parser.add_argument("--options", default=OPTIONS, help="ngspice .options line")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step")
+    parser.add_argument("--frames", type=int, default=None,
+                        help="conversions to run; two at typical and one elsewhere by default")
     options = parser.parse_args()
     en_rise = EN_RISE
     if options.en_before_fall is not None:
-        falling = FIRST_EDGE + 1e-9 + (PERIOD / 2 - 1e-9) + 0.5e-9 + 2 * PERIOD
+        falling = FIRST_EDGE + 1e-9 + (PERIOD / 2 - 1e-9) + 0.5e-9 + PERIOD
         en_rise = falling - options.en_before_fall - 0.5e-9
 
     work = pathlib.Path(environment("SIGNOFF_DIR"))
@@ -113,6 +119,15 @@ def main():
         vref = float(environment("SIGNOFF_VREF"))
     except ValueError as error:
         fail(f"a parameter is not a number: {error}")
+
+    # Active power is judged at typical alone and needs the second frame, so the other
+    # corners stop after the first DONE, which is all that wake and the code need.
+    frames = options.frames
+    if frames is None:
+        frames = 2 if environment("SIGNOFF_CORNER") == "typical" else 1
+    if frames not in (1, 2):
+        fail(f"{frames} frames asked for, the bench runs one or two")
+    stop = en_rise + (FIRST_FRAME_CLOCKS + FRAME_CLOCKS * (frames - 1)) * PERIOD + STROBE_MARGIN
 
     try:
         expected = ideal_code(vin, vref)
@@ -128,8 +143,8 @@ def main():
         vin=vin, header=header, netlist=netlist, top=ROOT / "circuits" / "sar_adc.sp",
         vdd=vdd, vref=vref, vinp=vref / 2 + vin / 2, vinn=vref / 2 - vin / 2,
         first_edge=FIRST_EDGE, half=PERIOD / 2 - 1e-9, period=PERIOD,
-        en_rise=en_rise, en_end=en_rise + 1e-9, stop=STOP, max_step=MAX_STEP,
-        waves=waves))
+        en_rise=en_rise, en_end=en_rise + 1e-9, stop=stop, max_step=options.max_step,
+        options=options.options, waves=waves))
 
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
                             cwd=work, stdin=subprocess.DEVNULL)
@@ -151,8 +166,9 @@ def main():
         fail(f"waveform {error} is missing")
     except WaveformError as error:
         fail(str(error))
-    if len(conversions) < 2:
-        fail(f"{len(conversions)} DONE pulses in the run, two are needed")
+    if len(conversions) < frames:
+        fail(f"{len(conversions)} DONE pulses in the run, {frames} are needed")
+    conversions = conversions[:frames]
 
     time = data["time"]
     en_edges = rising_edges(time, data["v(en)"], vdd / 2)
@@ -160,27 +176,30 @@ def main():
         fail(f"EN crossed VDD/2 upwards {len(en_edges)} times")
 
     try:
-        worst, wake = conversion_figures(conversions[:2], expected, en_edges[0], WAKE_LIMIT_LSB)
+        worst, wake = conversion_figures(conversions, expected, en_edges[0], WAKE_LIMIT_LSB)
     except WaveformError as error:
         fail(str(error))
 
     # Power over the second frame, supplies and reference, clock and enable pins included
-    supply = -(vdd * data["i(vvdda)"] + vdd * data["i(vvddd)"] + vref * data["i(vrefp)"])
-    pins = -(data["v(clk)"] * data["i(vclk)"] + data["v(en)"] * data["i(ven)"])
-    first, second = conversions[0][0], conversions[1][0]
-    try:
-        active = average_power(time, supply + pins, first, second)
-    except WaveformError as error:
-        fail(str(error))
+    active = None
+    if frames == 2:
+        supply = -(vdd * data["i(vvdda)"] + vdd * data["i(vvddd)"] + vref * data["i(vrefp)"])
+        pins = -(data["v(clk)"] * data["i(vclk)"] + data["v(en)"] * data["i(ven)"])
+        first, second = conversions[0][0], conversions[1][0]
+        try:
+            active = average_power(time, supply + pins, first, second)
+        except WaveformError as error:
+            fail(str(error))
 
-    for number, (edge, code) in enumerate(conversions[:2], start=1):
+    for number, (edge, code) in enumerate(conversions, start=1):
         print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}")
     print(f"code_error_lsb = {worst}")
     if wake is not None:
         print(f"wake_ns = {wake * 1e9:.1f}")
     else:
         print("no conversion within 3 LSB, so wake_ns is not measured")
-    print(f"active_uw = {active * 1e6:.2f}")
+    if active is not None:
+        print(f"active_uw = {active * 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
