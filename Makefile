@@ -13,7 +13,12 @@ CORE_PORTS := gclk rst_n cmpp cmpn track track_top run cmp_clk dacp dacn data do
 # A level in the middle of code 566
 LEVEL ?= 0.10645
 
-.PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late clean
+# Levels of the settings check and the CPU benchmark
+CHECK_LEVELS := -0.73730,0.95020
+JOBS ?= 8
+
+.PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
+	sweep settings-check benchmark clean
 
 all: logic
 
@@ -29,7 +34,8 @@ $(LOGIC)/sar_wake.sp: $(LOGIC)/sar_wake.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(KIT_SPICE) $@ --ports "$(WAKE_PORTS)"
 
 $(LOGIC)/sar_core.sp: $(LOGIC)/sar_core.json scripts/netlist_spice.py
-	python3 scripts/netlist_spice.py $< $(KIT_SPICE) $@ --ports "$(CORE_PORTS)"
+	python3 scripts/netlist_spice.py $< $(KIT_SPICE) $@ --ports "$(CORE_PORTS)" \
+	    --buffer gclk=sg13g2_buf_8 --buffer rst_n=sg13g2_buf_4
 
 test: pytest signoff
 
@@ -56,6 +62,23 @@ step: logic
 convert-en-late: logic
 	signoff sim runs/experiments.toml convert_en_late --corner typical --samples 0 -j 1 \
 	    --at vin=$(LEVEL) | tee runs/convert_en_late.txt
+
+# Simulator settings of the convert runs: every candidate at every level and corner
+CANDIDATES ?= gear trap klu klu_shunt
+sweep: logic
+	for candidate in $(CANDIDATES); do sh scripts/sweep.sh $$candidate $(JOBS); done
+
+# The chosen settings against half their reltol and maximum step, at the slow corner
+settings-check: logic
+	{ signoff sim signoff/sar_adc.toml convert --corner slow --samples 0 -j 2 \
+	      --at vin=$(CHECK_LEVELS) --out build/settings/chosen; \
+	  signoff sim runs/experiments.toml settings_half --corner slow --samples 0 -j 2 \
+	      --at vin=$(CHECK_LEVELS) --out build/settings/half; } 2>&1 | tee runs/settings_check.txt
+
+# CPU of one convert run at each corner, one run a core
+benchmark: logic
+	signoff sim signoff/sar_adc.toml convert --corner typical,slow,fast --samples 0 -j 3 \
+	    --at vin=$(LEVEL) --out build/benchmark 2>&1 | tee runs/benchmark.txt
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ from ratio_sar.waveform import (WaveformError, average_power, conversion_figures
 
 PERIOD = 50e-9
 FIRST_EDGE = 10e-9
+RAMP = 0.1e-9
 # EN rises 2 ns after the first CLK rising edge, the synchronizer's slowest phase
 EN_RISE = FIRST_EDGE + 2e-9
 # The first DONE comes 22 clocks after EN, each later one 20 clocks on
@@ -48,10 +49,17 @@ Rinp inp_src vinp 1k
 Vinn inn_src 0 {vinn}
 Rinn inn_src vinn 1k
 
-Vclk clk_src 0 pulse(0 {vdd} {first_edge} 1n 1n {half} {period})
-Rclk clk_src clk 50
+* CLK and EN come from the hub's drivers over about 1 pF of line, so their edges are
+* exponential (0.3 ns) rather than linear. A linear ramp hides the clock gate's switching
+* from the step control until it happens inside one long step (doc/failures.rst).
+Vclk clk_src 0 pulse(0 {vdd} {first_edge} {ramp} {ramp} {half} {period})
+Rclk clk_src clk_line 300
+Cclk clk_line 0 1p
+Vclk_pin clk_line clk 0
 Ven en_src 0 pwl(0 0 {en_rise} 0 {en_end} {vdd})
-Ren en_src en 50
+Ren en_src en_line 300
+Cen en_line 0 1p
+Ven_pin en_line en 0
 
 Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 sar_adc
 Cload_done done 0 10f
@@ -72,13 +80,13 @@ Cload_d0 d0 0 10f
 
 .options {options}
 .save v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk)
-+ v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
++ v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk_pin) i(ven_pin)
 .tran 0.1n {stop} 0 {max_step}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk) v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk) i(ven)
+wrdata {waves} v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(en) v(clk) v(refp) i(vvdda) i(vvddd) i(vrefp) i(vclk_pin) i(ven_pin)
 .endc
 .end
 """
@@ -107,8 +115,8 @@ def main():
     options = parser.parse_args()
     en_rise = EN_RISE
     if options.en_before_fall is not None:
-        falling = FIRST_EDGE + 1e-9 + (PERIOD / 2 - 1e-9) + 0.5e-9 + PERIOD
-        en_rise = falling - options.en_before_fall - 0.5e-9
+        falling = FIRST_EDGE + RAMP + (PERIOD / 2 - RAMP) + RAMP / 2 + PERIOD
+        en_rise = falling - options.en_before_fall - RAMP / 2
 
     work = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -142,8 +150,8 @@ def main():
     deck.write_text(DECK.format(
         vin=vin, header=header, netlist=netlist, top=ROOT / "circuits" / "sar_adc.sp",
         vdd=vdd, vref=vref, vinp=vref / 2 + vin / 2, vinn=vref / 2 - vin / 2,
-        first_edge=FIRST_EDGE, half=PERIOD / 2 - 1e-9, period=PERIOD,
-        en_rise=en_rise, en_end=en_rise + 1e-9, stop=stop, max_step=options.max_step,
+        first_edge=FIRST_EDGE, ramp=RAMP, half=PERIOD / 2 - RAMP, period=PERIOD,
+        en_rise=en_rise, en_end=en_rise + RAMP, stop=stop, max_step=options.max_step,
         options=options.options, waves=waves))
 
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
@@ -184,7 +192,7 @@ def main():
     active = None
     if frames == 2:
         supply = -(vdd * data["i(vvdda)"] + vdd * data["i(vvddd)"] + vref * data["i(vrefp)"])
-        pins = -(data["v(clk)"] * data["i(vclk)"] + data["v(en)"] * data["i(ven)"])
+        pins = data["v(clk)"] * data["i(vclk_pin)"] + data["v(en)"] * data["i(ven_pin)"]
         first, second = conversions[0][0], conversions[1][0]
         try:
             active = average_power(time, supply + pins, first, second)

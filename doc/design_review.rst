@@ -128,3 +128,80 @@ Second review of the plan
        and RST_N constrained between them, and reports the total violations and the worst
        slack of both.
      - Not built yet. The flow stands in ``signoff/pending`` with this rule.
+
+Review of the first cut and of the changed plan
+-----------------------------------------------
+
+The first landed revision was reviewed as netlists and waveforms, and the plan changed after
+it was reviewed again by a reviewer who had not worked on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - 22 of the 30 convert runs of the first cut stopped in ngspice ("timestep too small") at
+       a clock edge, 3 at typical, 9 at slow and all 10 at fast.
+     - Blocks every convert row at the corners
+     - One failed Newton solve ends a run, because ngspice restarts it from the failed iterate
+       and the kit's compiled MOSFET models have no voltage limiting. The solve failed where the
+       clock gate switched inside one long step on the bench's linear CLK ramp. The bench now
+       drives CLK and EN through 300 ohm and 1 pF, so their edges are exponential and the step
+       control resolves the cascade behind the clock gate (doc/failures.rst). The logic netlist
+       buffers GCLK and RST_N as the flow will.
+     - Every convert row in CI. The sweep of candidate settings (``make sweep``) and the
+       settings check (``make settings-check``) are make targets whose results go to runs/.
+   * - T2
+     - One convert run cost 922 to 1014 s of CPU against a 300 s budget, so 30 runs need about
+       160 minutes on two cores.
+     - Blocks CI on a small machine
+     - EN rises after the first CLK edge instead of the third, the maximum step is 2 ns (the
+       truncation-error control still sets the step at every edge), and the slow and fast runs
+       stop after the first DONE (U1).
+     - ``make benchmark`` (runs/benchmark.txt) and the README's CPU table. Still over the
+       budget, so it stays in ``signoff/pending``.
+   * - T3
+     - The simulated logic has no clock tree or buffering. GCLK drives about 35 flops from
+       one and2_1 with 1.2 ns edges.
+     - Costs margin
+     - The SPICE writer puts a buf_8 behind sar_core's GCLK and a buf_4 behind its RST_N. The
+       convert and sleep benches will simulate the flow's final netlist once the flow runs.
+     - The convert rows. The flow's netlist is pending with the flow.
+   * - U1
+     - At 300 s a run, 32 convert runs and the rest of CI take 115 to 138 minutes on two cores.
+     - Blocks landing on a small machine
+     - The slow and fast runs stop after the first DONE, since active power is judged at
+       typical alone and wake needs only the first DONE. The typical runs keep both
+       conversions.
+     - The convert bench (``--frames``, one frame at slow and fast by default) and CI's wall
+       time.
+   * - U2
+     - Decap cells in the simulated logic netlist would add 18 to 72 % of CPU.
+     - Costs margin
+     - The benches will simulate the flow's final netlist without physical-only cells, and the
+       sleep bench will add the decap leakage as one kit NMOS and PMOS.
+     - Not built yet, pending with the flow.
+   * - U3
+     - Settings chosen on one netlist say little about a replaced one.
+     - Blocks the convert rows at a later landing
+     - The sweep and the benchmark are run again after each netlist that the convert runs
+       simulate is replaced (the extracted cdac, the flow's netlist).
+     - ``make sweep`` and ``make benchmark``, rerun at each swap. No netlist has been swapped
+       yet.
+   * - U4
+     - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
+       unit on D8 barely moves the MSB residue.
+     - Hides a fault
+     - The layout fault is aimed at the extracted cdac's transfer at code 512, and the circuit
+       fault that moves a model figure is planted in a block whose schematic feeds the model.
+     - Not built yet, pending with the layout and the model.
+   * - U5
+     - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
+     - Blocks a row and CI
+     - The lock holds signoff/cdac.limits.toml of kind analog, copied into the project.
+     - The lock check. signoff/cdac.toml comes with the drawn cdac and is pending.

@@ -91,20 +91,48 @@ Reference ringing
 
 Default tolerances in the whole-macro run
    With ngspice's default tolerances the convert run stopped with "timestep too small" at
-   clock edges, with the reference node named as the trouble, at every corner and for some
-   levels at typical too. Taking the inductor out did not help, while an abstol of 100 pA in
-   place of 1 pA did. The convert bench uses Gear integration with reltol = 3e-4 and
-   abstol = 1e-10, whose current tolerance integrates to far less than an LSB's charge. KLU
-   was 27 % faster but its operating point failed in the sleep bench at the fast corner, so
-   the benches keep the default sparse solver.
+   clock edges. Gear integration with reltol = 3e-4 and abstol = 1e-10 ran through more of
+   them, but in the first cut's CI 22 of the 30 convert runs still stopped (3 typical, 9 slow,
+   all 10 fast). The entry below has the cause and the fix.
 
-   This was not enough. In the CI run of this revision 22 of the 30 convert runs still
-   stopped the same way (3 typical, 9 slow, all 10 fast). A shunt of 10 Gohm from every node
-   (rshunt = 1e10, in place of 1e12) ran through the stopping points at typical (162 ns) and
-   fast (285 ns) in short runs, while a 50 ohm damping resistor across the bond inductance,
-   a larger gmin, more Newton iterations (itl4) and removing the inductor did not. The
-   10 Gohm shunt moves a floating top plate by about 9 uV over a conversion. It has not
-   been run over every level and corner yet, so the bench still carries 1e12.
+Convert runs stopping at clock edges
+   Every stop had the same shape. Shortly after a CLK edge one Newton solve failed, and the
+   step was then cut by 8 again and again down to about 1e-21 s. ngspice restarts a failed
+   solve from the iterate it gave up on. Its own devices predict their starting voltages
+   from the last accepted point, but the kit's MOSFETs are compiled models (PSP through
+   OSDI), which read the failed iterate as it is, and PSP has no voltage limiting. With
+   ngspice's debug messages on, every node of a stopped run reads NaN, so the node it names
+   (refp_l in the whole macro, clk in a deck of the logic alone) is only the first one it
+   checks, and no smaller step recovers. One failed Newton solve therefore ends the run.
+
+   The failed solve comes where the clock gate switches. A 170 ns run with the clock and
+   reset buffers described below stops at every level 0.3 ns into the CLK falling edge at
+   135 ns, and at its last good point only CLK and the clock gate's internal node in
+   sar_wake were moving. The bench's CLK was a linear 1 ns ramp, whose second derivative is
+   zero, so the truncation-error control saw nothing coming and doubled the step to 0.4 ns
+   just as CLK crossed the gate's threshold. The clock gate, the clock buffer, some thirty
+   flops and the logic behind them then all switched inside that one step, and Newton did not
+   converge. A maximum step of 0.5 ns only moved that stop to the next falling edge. The logic
+   alone (sar_wake, sar_core and core_power, with the comparator outputs driven and 20 pF on
+   the reference pins) stops the same way, so the reference network and the analog blocks
+   are not involved.
+
+   Option changes only moved the stops. A shunt of 10 Gohm on every node, trapezoidal
+   integration, a tighter reltol, the KLU solver (which with the 10 Gohm shunt stopped at
+   1.66 us at vin = -0.31543 V) and a 20 fF load on CLK and EN each let some stops through
+   and made others. The fix is in the bench, which now drives CLK and EN from a 300 ohm
+   driver over 1 pF of line, as the hub's clock line would. Their edges are then
+   exponential with a 0.3 ns time constant (10 to 90 % in 0.66 ns, against 0.8 ns for the
+   old ramp), the step control follows the edge's curvature, and the cascade behind the
+   clock gate falls into steps of tens of picoseconds. The pin power in active_uw is taken
+   at the macro's pins, after the line capacitance. With these edges and Gear integration at
+   reltol = 3e-4 every typical run goes through. The same edges at reltol = 1e-3 still
+   stopped at the slow corner 1.8 ns after the CLK edge that releases RST_N, so the looser
+   tolerance, which would have saved CPU, was not taken.
+
+   The logic netlist also gets what the flow's clock tree and buffering will give it: a
+   buf_8 drives the thirty-odd clock pins of sar_core and a buf_4 its reset pins, in place
+   of one and2_1 for GCLK and one flop output for RST_N with 1.2 ns edges.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
