@@ -187,7 +187,27 @@ Blocks
 
 The logic is synthesized by Yosys (scripts/synth.ys.in) to the typical sg13g2 Liberty, and
 scripts/netlist_spice.py writes each module as a SPICE subcircuit with the kit's pin order and
-an estimated wire load on every net.
+an estimated wire load on every net. Yosys builds no clock tree, so the writer puts a buf_8
+behind sar_core's GCLK input and a buf_4 behind its RST_N input, as the flow's clock tree and
+buffering will. Without them GCLK reached some thirty clock pins from sar_wake's and2_1 and
+RST_N some thirty reset pins from one flop output, each with edges of about 1.2 ns.
+
+Simulating the whole macro
+--------------------------
+
+The convert bench runs the whole macro on transistors, the logic included, with Gear
+integration, reltol = 3e-4, abstol = 1e-10, a maximum step of 2 ns and 10 Gohm from every node
+to ground (rshunt = 1e10). The shunt is needed for the operating point, where every array node
+floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
+more than 1.2 V), which we count against the power budget rather than subtract. The sleep bench
+keeps 1 Tohm, since its figure is a current of about 1 uA.
+
+CLK and EN reach the macro from 300 ohm drivers over 1 pF of line, so their edges are
+exponential with a 0.3 ns time constant. One Newton failure ends a run of this kit in ngspice
+(doc/failures.rst), and with linear ramps the clock gate and everything behind it switched
+inside one long step. The typical runs convert twice, since active power is taken over the
+second frame. The slow and fast runs stop after the first DONE, which gives the code and the
+wake time.
 
 Logic flow
 ----------
