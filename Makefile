@@ -73,7 +73,8 @@ settings-check: logic
 	{ signoff sim signoff/sar_adc.toml convert --corner slow --samples 0 -j 2 \
 	      --at vin=$(CHECK_LEVELS) --out build/settings/chosen; \
 	  signoff sim runs/experiments.toml settings_half --corner slow --samples 0 -j 2 \
-	      --at vin=$(CHECK_LEVELS) --out build/settings/half; } 2>&1 | tee runs/settings_check.txt
+	      --at vin=$(CHECK_LEVELS) --out build/settings/half; \
+	  grep -H "^conversion" build/settings/*/spec/*/*/command.log; } 2>&1 | tee runs/settings_check.txt
 
 # CPU of one convert run at each corner, one run a core
 benchmark: logic

@@ -105,7 +105,7 @@ Convert runs stopping at clock edges
    (refp_l in the whole macro, clk in a deck of the logic alone) is only the first one it
    checks, and no smaller step recovers. One failed Newton solve therefore ends the run.
 
-   The failed solve comes where the clock gate switches. A 170 ns run with the clock and
+   The failed solve comes where the clock gate switches. A 140 ns run with the clock and
    reset buffers described below stops at every level 0.3 ns into the CLK falling edge at
    135 ns, and at its last good point only CLK and the clock gate's internal node in
    sar_wake were moving. The bench's CLK was a linear 1 ns ramp, whose second derivative is
@@ -114,8 +114,8 @@ Convert runs stopping at clock edges
    flops and the logic behind them then all switched inside that one step, and Newton did not
    converge. A maximum step of 0.5 ns only moved that stop to the next falling edge. The logic
    alone (sar_wake, sar_core and core_power, with the comparator outputs driven and 20 pF on
-   the reference pins) stops the same way, so the reference network and the analog blocks
-   are not involved.
+   the reference pins) also stops with the same signature, so the reference network and the
+   analog blocks are not involved.
 
    Option changes only moved the stops. A shunt of 10 Gohm on every node, trapezoidal
    integration, a tighter reltol, the KLU solver (which with the 10 Gohm shunt stopped at
@@ -126,7 +126,7 @@ Convert runs stopping at clock edges
    old ramp), the step control follows the edge's curvature, and the cascade behind the
    clock gate falls into steps of tens of picoseconds. The pin power in active_uw is taken
    at the macro's pins, after the line capacitance. With these edges and Gear integration at
-   reltol = 3e-4 every typical run goes through. The same edges at reltol = 1e-3 still
+   reltol = 3e-4 every convert run goes through (runs/sweep_gear.txt). The same edges at reltol = 1e-3 still
    stopped at the slow corner 1.8 ns after the CLK edge that releases RST_N, so the looser
    tolerance, which would have saved CPU, was not taken.
 

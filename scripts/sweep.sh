@@ -13,4 +13,6 @@ report=runs/sweep_$candidate.txt
         --at "vin=$levels,$lsb_levels" --out "build/sweep/$candidate-typical" || true
     signoff sim runs/experiments.toml "sweep_$candidate" --corner slow,fast --samples 0 -j "$jobs" \
         --at "vin=$levels" --out "build/sweep/$candidate-corners" || true
+    echo "codes of every run that printed one:"
+    grep -H "^conversion" build/sweep/"$candidate"-*/spec/*/*/command.log || echo "no codes"
 } 2>&1 | tee "$report"

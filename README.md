@@ -36,10 +36,10 @@ The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md` afte
 
 | Row | Limit | Result | Corner | State |
 |---|---|---|---|---|
-| convert_typical | 3 LSB | 0 LSB at the 7 of 10 levels that ran through; 3 runs stopped | typical | pending |
-| convert_corners | 3 LSB | 0 LSB at slow, vin = 0.10645 V; 9 slow and 10 fast runs stopped | slow, fast | pending |
-| wake | 1200 ns | 1049 ns (typical), 1049.7 ns (slow) | all | pending |
-| active_power | 180 uW | 55.2 to 57.4 uW | typical | pending |
+| convert_typical | 3 LSB | 0 LSB at all 10 levels, both conversions | typical | met |
+| convert_corners | 3 LSB | 0 LSB at typical, 1 LSB at slow, 2 LSB at fast | all | met |
+| wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
+| active_power | 180 uW | 52.5 to 55.9 uW | typical | met |
 | powerdown_current | 3 uA | 1.18 uA | fast | met |
 | comparator_delay | 5 ns | 2.54 ns, worst of common modes 0.35 to 0.65 V | slow | met |
 | comparator_offset | 2.0 mV | 1.53 mV sigma over 30 samples | typical | met |
@@ -47,16 +47,18 @@ The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md` afte
 | array_dnl, model_sndr, model_agreement | | model not built | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
 
-"Stopped" means that ngspice ended the transient with "timestep too small" at a clock edge,
-so the run gave no code. Every run that went through converted to its ideal code. The
-failure, and the candidate fix found after this run, are in doc/failures.rst. The planted
-comparator fault (tests/faults/comparator_open_latch.patch) was caught by comparator_hold.
+Every convert run goes through to its last DONE. At the fast corner (ff, 1.32 V, 125 C) the
+codes are pulled toward mid-scale by 1 to 2 LSB (code 28 for an ideal 26 at vin = -0.94824 V,
+996 for 998 at 0.95020 V), a gain about 0.4 % low. That is inside the limit with 1 LSB of
+margin, and its cause has not been found yet. active_uw includes at most 1.4 uW carried by the 10 Gohm node shunts of the convert
+bench (doc/architecture.rst). The planted comparator fault
+(tests/faults/comparator_open_latch.patch) is caught by comparator_hold.
 
 Project rows, from the same run:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| convert_lsb | 0 LSB | 0 LSB at the middles of codes 511 and 512 | convert, typical |
+| convert_lsb | 0 LSB | 0 LSB at the middles of codes 511 and 512 | convert_lsb, typical |
 | comparator_hold | 1 | 1 at every corner | comparator |
 | sample_boot_settle | 0.5 mV | 0.115 mV (fast, full-scale step) | sample_boot |
 | sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
@@ -68,11 +70,14 @@ Project rows, from the same run:
 | vcm_wake_error | 20 mV | 0.72 mV (typical) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
-CPU time of one convert run on one core, with 8 runs in parallel (review R7): 922 to
-1014 s at typical and 970 s at slow (the one slow run that went through). That is about
-3.2 times the 5 minute budget. Every fast run stopped before 0.3 us. The run uses Gear
-integration with reltol = 3e-4, because the default tolerances stopped at clock edges, and
-the default sparse solver, because KLU's operating point failed in the sleep bench.
+CPU time of one convert run on one core (review R7), from `make benchmark` at
+vin = 0.10645 V with five runs sharing the 8-core machine (runs/benchmark.txt): 793 s at
+typical (two conversions), 584 s at slow and 393 s at fast (one conversion each). That is 2.6,
+1.9 and 1.3 times the 300 s budget, which stays open in `signoff/pending`. EN now rises after
+the first CLK edge instead of the third, the maximum step is 2 ns, and the slow and fast runs
+stop after the first DONE. Most of the time goes to the first 2 ns after each CLK edge, where
+the clock gate, the flops and the logic behind them switch, and 72 % of the deck's MOSFETs
+are logic.
 
 ## Running it
 
@@ -88,8 +93,10 @@ make test                                                   # unit tests and the
 ```
 
 `bash .ci/run` does all three from a fresh clone. Runs that are too long for CI are make
-targets whose output is kept in `runs/`: `make sleep-no-header`, `make step` and
-`make convert-en-late`.
+targets whose output is kept in `runs/`: `make sleep-no-header`, `make step`,
+`make convert-en-late`, `make sweep` (every convert run for each candidate simulator setting),
+`make settings-check` (the chosen setting against half its reltol and maximum step) and
+`make benchmark` (CPU of one convert run at each corner).
 
 ## Layout of the repository
 
