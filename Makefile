@@ -6,6 +6,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 LOGIC := build/logic
 CONFIG := signoff/sar_adc.toml
+PYTHON_EXE ?= python3
 
 WAKE_PORTS := clk en gclk rst_n sleep fast
 CORE_PORTS := gclk rst_n cmpp cmpn track track_top run cmp_clk dacp dacn data done
@@ -18,7 +19,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	sweep settings-check benchmark clean
+	sweep settings-check benchmark layout-check clean
 
 all: logic
 
@@ -80,6 +81,10 @@ settings-check: logic
 benchmark: logic
 	signoff sim signoff/sar_adc.toml convert --corner typical,slow,fast --samples 0 -j 3 \
 	    --at vin=$(LEVEL) --out build/benchmark 2>&1 | tee runs/benchmark.txt
+
+# The project's own LU.b and wide-metal spacing checks of the drawn cdac
+layout-check:
+	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac
 
 clean:
 	rm -rf build
