@@ -25,8 +25,10 @@ FRAME_CLOCKS = 20
 STROBE_MARGIN = 5e-9
 WAKE_LIMIT_LSB = 3
 
-# Simulator settings of every convert run, chosen by the sweep in runs/
-OPTIONS = "method=gear reltol=3e-4 abstol=1e-10 rshunt=1e10"
+# Simulator settings of every convert run, chosen by the sweep in runs/. At trtol = 20 the
+# comparator latch flipped inside one step on small residues and Newton failed there
+# (doc/failures.rst), so trtol stays at 14.
+OPTIONS = "method=gear reltol=3e-4 trtol=14 abstol=1e-10 rshunt=1e10 klu"
 MAX_STEP = 2e-9
 
 DECK = """\
