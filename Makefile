@@ -65,7 +65,7 @@ convert-en-late: logic
 	    --at vin=$(LEVEL) | tee runs/convert_en_late.txt
 
 # Simulator settings of the convert runs: every candidate at every level and corner
-CANDIDATES ?= gear trap klu klu_shunt
+CANDIDATES ?= trtol14_klu trtol20_klu
 sweep: logic
 	for candidate in $(CANDIDATES); do sh scripts/sweep.sh $$candidate $(JOBS); done
 

@@ -139,21 +139,26 @@ CPU time of a convert run
    A convert run took 646 to 845 s of CPU against its 300 s budget. The kit's MOSFETs are
    PSP models compiled through OSDI, and one Newton iteration of the whole deck (some 2,400
    MOSFETs, three quarters of them in the logic) costs 15 to 20 ms, so the CPU follows the
-   iteration count. One frame at typical took 4,400 accepted and 1,600 rejected steps and
-   22,600 iterations, and 70 % of the accepted steps fall within 2 ns of a CLK edge, where the
+   iteration count. One frame at typical (vin = 0.10645 V, a one-frame run with ngspice's
+   statistics on, not kept in runs/) took 4,400 accepted and 1,600 rejected steps and 22,600
+   iterations, and 70 % of the accepted steps fall within 2 ns of a CLK edge, where the
    clock gate, the flops and the logic behind them switch. ngspice's default sparse solver
-   spent 13 % of the time factoring at typical and 31 % at the slow corner.
+   spent 13 % of the time factoring at typical and 31 % at the slow corner. The iteration
+   counts below come from the same kind of run.
 
    We tried three settings, each on every convert run (``make sweep``, results in runs/):
 
    1. EN at the first CLK edge instead of the third, a 2 ns maximum step and one frame at
       slow and fast gave 793, 584 and 393 s at typical, slow and fast (runs/benchmark.txt of
-      that revision). Every run went through.
+      that revision). Every run went through in CI.
    2. The KLU solver with trtol = 20 cut the iterations by 30 % and the factoring to about
       4 % of the time, for about 470 s at typical (two frames) and 300 s at slow and fast
       (runs/sweep_trtol20_klu.txt). Three runs stopped, at typical vin = -0.10449 V and at
       slow 0.52832 V and 0.95020 V.
-   3. KLU with trtol = 14, the settings now in use: RESULT14.
+   3. KLU with trtol = 14, the settings now in use, cut the iterations by 21 % against the
+      first setting. All 32 runs went through, at about 475 s at typical (two frames), 255
+      to 310 s at slow and 230 to 275 s at fast, with eight runs sharing the machine
+      (runs/sweep_trtol14_klu.txt).
 
    Each stop of the second setting came 1.8 ns (typical) or 2.2 to 2.9 ns (slow) after a
    CLK rising edge that fired the comparator on a small residue. In the typical run DP and
@@ -162,8 +167,8 @@ CPU time of a convert run
    The latch nodes hold a few fF, so their charge stays below chgtol (10 fC) and the
    truncation check judges them against a fixed floor that trtol scales. chgtol = 1e-15
    let all three stops through but took 15 % more steps than the first setting, and
-   chgtol = 1e-16 twice as many, so trtol was brought back to 14, where the three stops go
-   through.
+   chgtol = 1e-16 twice as many, so trtol was brought back to 14, where the same three
+   levels go through.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened

@@ -71,13 +71,14 @@ Project rows, from the same run:
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
 CPU time of one convert run on one core (review R7), from `make benchmark` at
-vin = 0.10645 V with five runs sharing the 8-core machine (runs/benchmark.txt): 793 s at
-typical (two conversions), 584 s at slow and 393 s at fast (one conversion each). That is 2.6,
-1.9 and 1.3 times the 300 s budget, which stays open in `signoff/pending`. EN now rises after
-the first CLK edge instead of the third, the maximum step is 2 ns, and the slow and fast runs
-stop after the first DONE. Most of the time goes to the first 2 ns after each CLK edge, where
-the clock gate, the flops and the logic behind them switch, and 72 % of the deck's MOSFETs
-are logic.
+vin = 0.10645 V with eight runs sharing the 8-core machine (runs/benchmark.txt): 468 s at
+typical (two conversions), 268 s at slow and 252 s at fast (one conversion each). The typical
+run is 1.6 times the 300 s budget, which stays open in `signoff/pending`, and in the option
+sweep the slow runs took up to 310 s. The convert runs use the KLU solver and trtol = 14,
+chosen from that sweep (runs/sweep_trtol14_klu.txt), and the slow and fast runs stop after
+the first DONE. Most of the time goes to the 2 ns after each CLK edge, where the clock gate,
+the flops and the logic behind them switch, and three quarters of the deck's MOSFETs are
+logic. doc/failures.rst has the three attempts.
 
 ## Running it
 

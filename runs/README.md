@@ -8,6 +8,7 @@ unless the file says otherwise.
 | sleep_no_header.txt | `make sleep-no-header` | the sleep bench at the fast corner with the core on VDDD and no header or clamps (review R1): 4.65 uA, against 1.18 uA with the header | before the 20 pF reference decoupling, which does not leak |
 | step.txt | `make step` | a full-scale input step between two frames (review R4): top plates between -0.102 V and 1.036 V, inside -0.3 V and VDD + 0.3 V | before the 20 pF reference decoupling and the convert tolerances; not rerun since |
 | convert_en_late.txt | `make convert-en-late` | EN rising 0.2 ns before a CLK falling edge (review R10): code 566 at vin = 0.10645 V, exact, first valid DONE 1076 ns after EN | before the 20 pF reference decoupling and the convert tolerances; not rerun since |
-| benchmark.txt | `make benchmark` | CPU of one convert run at vin = 0.10645 V (review R7), with five runs sharing the 8-core machine: 793 s at typical (two conversions), 584 s at slow and 393 s at fast (one conversion each), against a 300 s budget | this revision |
-| settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 3e-4, 2 ns maximum step) against half the reltol and maximum step at the slow corner: the same codes (134 and 997) and the same wake (1049.2 ns) at vin = -0.7373 V and 0.9502 V | this revision |
-| sweep_gear.txt | `make sweep CANDIDATES=gear` | every convert run (10 levels at each corner and the two LSB levels at typical) with the chosen settings | this revision |
+| benchmark.txt | `make benchmark` | CPU of one convert run at vin = 0.10645 V (review R7), with eight runs sharing the 8-core machine: 468 s at typical (two conversions), 268 s at slow and 252 s at fast (one conversion each), against a 300 s budget | this revision |
+| settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 3e-4, trtol = 14, KLU, 2 ns maximum step) against half the reltol and maximum step at the slow corner, at vin = -0.7373 V and 0.9502 V: the same codes (134 and 997) and the same wake (1049.2 ns) | this revision |
+| sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | this revision |
+| sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | this revision |
