@@ -162,9 +162,12 @@ it was reviewed again by a reviewer who had not worked on it.
      - Blocks CI on a small machine
      - EN rises after the first CLK edge instead of the third, the maximum step is 2 ns (the
        truncation-error control still sets the step at every edge), and the slow and fast runs
-       stop after the first DONE (U1).
-     - ``make benchmark`` (runs/benchmark.txt) and the README's CPU table. Still over the
-       budget, so it stays in ``signoff/pending``.
+       stop after the first DONE (U1). The convert runs use the KLU solver and trtol = 14,
+       chosen from the option sweep (doc/failures.rst). The whole CI on two cores took 105
+       minutes.
+     - ``make benchmark`` (runs/benchmark.txt), ``make sweep`` (runs/sweep_trtol14_klu.txt)
+       and the README's CPU paragraph. The typical run is still over the budget, so it stays in
+       ``signoff/pending``.
    * - T3
      - The simulated logic has no clock tree or buffering. GCLK drives about 35 flops from
        one and2_1 with 1.2 ns edges.

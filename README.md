@@ -39,7 +39,7 @@ The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md` afte
 | convert_typical | 3 LSB | 0 LSB at all 10 levels, both conversions | typical | met |
 | convert_corners | 3 LSB | 0 LSB at typical, 1 LSB at slow, 2 LSB at fast | all | met |
 | wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
-| active_power | 180 uW | 52.5 to 55.9 uW | typical | met |
+| active_power | 180 uW | 52.3 to 55.7 uW | typical | met |
 | powerdown_current | 3 uA | 1.18 uA | fast | met |
 | comparator_delay | 5 ns | 2.54 ns, worst of common modes 0.35 to 0.65 V | slow | met |
 | comparator_offset | 2.0 mV | 1.53 mV sigma over 30 samples | typical | met |
@@ -78,7 +78,10 @@ sweep the slow runs took up to 310 s. The convert runs use the KLU solver and tr
 chosen from that sweep (runs/sweep_trtol14_klu.txt), and the slow and fast runs stop after
 the first DONE. Most of the time goes to the 2 ns after each CLK edge, where the clock gate,
 the flops and the logic behind them switch, and three quarters of the deck's MOSFETs are
-logic. doc/failures.rst has the three attempts.
+logic. doc/failures.rst has the three attempts. The whole CI of this revision on a clean
+clone, held to 2 of the machine's 8 cores with `taskset -c 0,1` and an empty HOME, took
+105 minutes and 208 CPU minutes in all, inside the 120 minute limit for a 2-core machine. It
+was not run on all 8 cores; from the same CPU total we expect about 35 minutes there.
 
 ## Running it
 
