@@ -197,8 +197,8 @@ Simulating the whole macro
 
 The convert bench runs the whole macro on transistors, the logic included, with Gear
 integration, reltol = 3e-4, trtol = 14, abstol = 1e-10, the KLU solver, a maximum step of 2 ns
-and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating point, where every array node
-floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
+and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating
+point, where every array node floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
 more than 1.2 V), which we count against the power budget rather than subtract. The sleep bench
 keeps 1 Tohm, since its figure is a current of about 1 uA.
 

@@ -146,7 +146,8 @@ CPU time of a convert run
    spent 13 % of the time factoring at typical and 31 % at the slow corner. The iteration
    counts below come from the same kind of run.
 
-   We tried three settings, each on every convert run (``make sweep``, results in runs/):
+   We tried three settings, the last two each on every convert run (``make sweep``, results
+   in runs/):
 
    1. EN at the first CLK edge instead of the third, a 2 ns maximum step and one frame at
       slow and fast gave 793, 584 and 393 s at typical, slow and fast (runs/benchmark.txt of
