@@ -19,7 +19,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	sweep settings-check benchmark layout-check clean
+	sweep settings-check benchmark crossings layout-check clean
 
 all: logic
 
@@ -81,6 +81,16 @@ settings-check: logic
 benchmark: logic
 	signoff sim signoff/sar_adc.toml convert --corner typical,slow,fast --samples 0 -j 3 \
 	    --at vin=$(LEVEL) --out build/benchmark 2>&1 | tee runs/benchmark.txt
+
+# Block benches at the crossings of the corner ranges
+CROSSINGS := fast_low_vdd,slow_bcs,fast_wcs
+CROSSING_BENCHES := comparator sample_boot cdac_settle cdac_transfer topswitch vcm_wake
+crossings:
+	{ echo "crossings, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"; \
+	  for bench in $(CROSSING_BENCHES); do \
+	      signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \
+	          --out build/crossings/$$bench || true; \
+	  done; } 2>&1 | tee runs/crossings.txt
 
 # The project's own LU.b and wide-metal spacing checks of the drawn cdac
 layout-check:
