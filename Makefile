@@ -84,7 +84,7 @@ benchmark: logic
 
 # Block benches at the crossings of the corner ranges
 CROSSINGS := fast_low_vdd,slow_bcs,fast_wcs
-CROSSING_BENCHES := comparator sample_boot cdac_settle cdac_transfer topswitch vcm_wake
+CROSSING_BENCHES := comparator sample_boot cdac_settle cdac_transfer topswitch vcm_wake sleep
 crossings:
 	{ echo "crossings, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"; \
 	  for bench in $(CROSSING_BENCHES); do \
