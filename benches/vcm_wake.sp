@@ -41,7 +41,8 @@ XDAC vinp vinn vgp vgn topp topn vcm vgt refp refn
 * 1 Tohm moves a top plate by under 1 uV in 600 ns
 .ic v(vcm)=0 v(topp)=0 v(topn)=0
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(vcm) v(vgt) v(topp) v(topn) i(vamp)
+.save v(vcm) v(vgt) v(topp) v(topn) i(vamp) v(vdd) v(track_top)
++ v(xvcm.boot_bottom) v(xvcm.boot_top) v(xvcm.track_n) v(xvcm.pass_gate) v(xvcm.tail)
 
 .control
 tran 0.5n 2500n
@@ -62,5 +63,113 @@ echo "ref_current_ua = $&ref_current"
 meas tran i_sleep avg i(vamp) from=2300n to=2500n
 let sleep_current = i_sleep * 1e6
 echo "sleep_ref_ua = $&sleep_current"
+
+* terminal stress, every booster device and both top-plate switches
+let stress_max_v = 0
+let m = vecmax(abs(v(xvcm.boot_bottom) - v(xvcm.track_n)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.track_n)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.boot_bottom)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vdd) - v(vgt)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vgt) - v(xvcm.boot_top)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vdd) - v(xvcm.boot_top)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.boot_bottom) - v(vgt)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vgt) - v(vcm)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.boot_bottom) - v(vcm)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vgt) - v(xvcm.pass_gate)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_top)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.pass_gate) - v(track_top)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(track_top) - v(vdd)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.pass_gate) - v(vdd)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(track_top) - v(xvcm.boot_bottom)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_bottom)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vdd) - v(xvcm.tail)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(vgt) - v(xvcm.tail)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.tail) - v(xvcm.track_n)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.tail)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.track_n) - v(vdd)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(xvcm.tail) - v(vdd)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(topp) - v(vgt)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(topp) - v(vcm)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(topn) - v(vgt)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+let m = vecmax(abs(v(topn) - v(vcm)))
+if m > stress_max_v
+  let stress_max_v = m
+end
+echo "stress_max_v = $&stress_max_v"
 .endc
 .end

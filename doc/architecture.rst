@@ -192,6 +192,22 @@ behind sar_core's GCLK input and a buf_4 behind its RST_N input, as the flow's c
 buffering will. Without them GCLK reached some thirty clock pins from sar_wake's and2_1 and
 RST_N some thirty reset pins from one flop output, each with edges of about 1.2 ns.
 
+Device voltages
+---------------
+
+Every transistor is a thin-oxide sg13_lv device, which the SG13G2 Process Specification
+(sections 2.1 and 2.2, Process Control Parameters) rates at VGS of at most 1.65 V at 125 C. It
+gives no separate gate-to-bulk rating. Two gates go above VDD: VG of the input switches reaches
+VIN + VDD (about 2.3 V at the fast corner) and VGT of the top-plate switches reaches VCM + VDD
+(about 1.73 V). Each of them is high only while its transistor conducts, so the channel sits at
+the source and drain potential and the oxide sees VGS, which the bootstrap holds near VDD. The
+substrate under the channel takes the rest as junction reverse bias. The sample_boot_stress
+row holds the largest voltage between any two terminals of every device in sample_boot and the
+input switch to 1.65 V at every corner (1.38 V at the fast corner, sample_boot bench,
+schematic). The vcm_boost_stress row does the same for the booster in vcm_gen and both top-plate
+switches (1.54 V at the fast corner, vcm_wake bench, schematic), which wake from 0 V with VGT
+already boosted.
+
 Simulating the whole macro
 --------------------------
 
