@@ -19,7 +19,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	sweep settings-check benchmark crossings layout-check clean
+	sweep settings-check benchmark crossings layout layout-check layout-png clean
 
 all: logic
 
@@ -92,9 +92,23 @@ crossings:
 	          --out build/crossings/$$bench || true; \
 	  done; } 2>&1 | tee runs/crossings.txt
 
+# The drawn cdac, from the kit's device generators in Magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl cdac.gds \
+	    > magic.log 2>&1 < /dev/null
+	test -s $@
+
 # The project's own LU.b and wide-metal spacing checks of the drawn cdac
-layout-check:
+layout-check: layout
 	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png
 
 clean:
 	rm -rf build
