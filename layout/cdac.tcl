@@ -42,31 +42,64 @@ array set units {p9 16 p8 16 p7 16 p6 16 p5 16 p4 8 p3 4 p2 2 p1 1 v1 2 pb 1 pc 
 proc draw_array {x0 y0 top} {
     global columns units rows pitch_x pitch_y plate
     set count [llength $columns]
+    set left [expr {$x0 - $pitch_x}]
+    set right [expr {$x0 + $count * $pitch_x}]
+    set bottom [expr {$y0 - $pitch_y}]
+    set upper [expr {$y0 + $rows * $pitch_y}]
 
-    # dummy ring one pitch outside
+    # Dummy ring, shorted plate to plate and left floating. Its plates are
+    # joined all round and TopVia1 sits in the gaps between units.
     for {set column -1} {$column <= $count} {incr column} {
-        for {set row -1} {$row <= $rows} {incr row} {
-            set x [expr {$x0 + $column * $pitch_x}]
-            set y [expr {$y0 + $row * $pitch_y}]
-            if {$column < 0 || $column == $count || $row == $rows || $row < 0} {
-                place unit $x $y
-            }
-        }
+        place unit [expr {$x0 + $column * $pitch_x}] $bottom
+        place unit [expr {$x0 + $column * $pitch_x}] $upper
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        place unit $left [expr {$y0 + $row * $pitch_y}]
+        place unit $right [expr {$y0 + $row * $pitch_y}]
+    }
+    foreach {x_a y_a x_b y_b} [list $left $bottom [expr {$right + $plate}] [expr {$bottom + $plate}] \
+                                  $left $upper [expr {$right + $plate}] [expr {$upper + $plate}] \
+                                  $left $bottom [expr {$left + $plate}] [expr {$upper + $plate}] \
+                                  $right $bottom [expr {$right + $plate}] [expr {$upper + $plate}]] {
+        rect metal5 $x_a $y_a $x_b $y_b
+        rect metal6 [expr {$x_a + 0.6}] [expr {$y_a + 0.6}] [expr {$x_b - 0.6}] [expr {$y_b - 0.6}]
+    }
+    for {set row -1} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $pitch_y + $plate + 0.39}]
+        rect via5 [expr {$left + 1.39}] $y [expr {$left + 1.81}] [expr {$y + 0.42}]
+        rect via5 [expr {$right + 1.39}] $y [expr {$right + 1.81}] [expr {$y + 0.42}]
+    }
+    for {set column -1} {$column < $count} {incr column} {
+        set x [expr {$x0 + $column * $pitch_x + $plate + 0.19}]
+        rect via5 $x [expr {$bottom + 1.39}] [expr {$x + 0.42}] [expr {$bottom + 1.81}]
+        rect via5 $x [expr {$upper + 1.39}] [expr {$x + 0.42}] [expr {$upper + 1.81}]
     }
 
     for {set column 0} {$column < $count} {incr column} {
         set node [lindex $columns $column]
+        set active $units($node)
         set x [expr {$x0 + $column * $pitch_x}]
         for {set row 0} {$row < $rows} {incr row} {
             set y [expr {$y0 + $row * $pitch_y}]
             place unit $x $y
-            if {$row + 1 < $units($node)} {
+            if {$row + 1 < $active || ($row >= $active && $row + 1 < $rows)} {
                 rect metal5 $x [expr {$y + $plate}] [expr {$x + $plate}] [expr {$y + $pitch_y}]
             }
         }
 
-        # top plate strip over the column
-        rect metal6 [expr {$x + 0.6}] [expr {$y0 + 0.6}] [expr {$x + 2.6}] [expr {$y0 + ($rows - 1) * $pitch_y + 2.6}]
+        # top plates of the node's units
+        set y_last [expr {$y0 + ($active - 1) * $pitch_y}]
+        rect metal6 [expr {$x + 0.6}] [expr {$y0 + 0.6}] [expr {$x + 2.6}] [expr {$y_last + 2.6}]
+
+        # dummies above the node, shorted like the ring
+        if {$active < $rows} {
+            set y_first [expr {$y0 + $active * $pitch_y}]
+            rect metal6 [expr {$x + 0.6}] [expr {$y_first + 0.6}] [expr {$x + 2.6}] [expr {$upper - $pitch_y + 2.6}]
+            for {set row $active} {$row + 1 < $rows} {incr row} {
+                set y [expr {$y0 + $row * $pitch_y + $plate + 0.39}]
+                rect via5 [expr {$x + 1.39}] $y [expr {$x + 1.81}] [expr {$y + 0.42}]
+            }
+        }
 
         # bottom plate out under the dummy row on Metal4
         rect metal5 $x [expr {$y0 - 0.6}] [expr {$x + $plate}] $y0
@@ -74,10 +107,9 @@ proc draw_array {x0 y0 top} {
         rect metal4 $x [expr {$y0 - 12.0}] [expr {$x + $plate}] $y0
     }
 
-    # top plate bus above the last active row, inside the ring
-    set y_bus [expr {$y0 + ($rows - 1) * $pitch_y + 2.6}]
-    rect metal6 [expr {$x0 + 0.6}] [expr {$y_bus - 2.0}] [expr {$x0 + ($count - 1) * $pitch_x + 2.6}] $y_bus
-    label_at $top metal6 [expr {$x0 + 0.6}] [expr {$y_bus - 2.0}] [expr {$x0 + 2.6}] $y_bus
+    # top plate bus over the bottom row
+    rect metal6 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] [expr {$x0 + ($count - 1) * $pitch_x + 2.6}] [expr {$y0 + 2.6}]
+    label_at $top metal6 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] [expr {$x0 + 2.6}] [expr {$y0 + 2.6}]
 }
 
 set width [expr {([llength $columns] + 2) * $pitch_x}]
