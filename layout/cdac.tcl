@@ -48,7 +48,7 @@ proc draw_array {x0 y0 top} {
     set upper [expr {$y0 + $rows * $pitch_y}]
 
     # Dummy ring, shorted plate to plate and left floating. Its plates are
-    # joined all round and TopVia1 sits in the gaps between units.
+    # joined all round and TopVia1 sits in the gaps. Magic's TopVia1 area includes 0.1 um of border round each 0.42 um cut. between units.
     for {set column -1} {$column <= $count} {incr column} {
         place unit [expr {$x0 + $column * $pitch_x}] $bottom
         place unit [expr {$x0 + $column * $pitch_x}] $upper
@@ -65,14 +65,14 @@ proc draw_array {x0 y0 top} {
         rect metal6 [expr {$x_a + 0.6}] [expr {$y_a + 0.6}] [expr {$x_b - 0.6}] [expr {$y_b - 0.6}]
     }
     for {set row -1} {$row < $rows} {incr row} {
-        set y [expr {$y0 + $row * $pitch_y + $plate + 0.39}]
-        rect via5 [expr {$left + 1.39}] $y [expr {$left + 1.81}] [expr {$y + 0.42}]
-        rect via5 [expr {$right + 1.39}] $y [expr {$right + 1.81}] [expr {$y + 0.42}]
+        set y [expr {$y0 + $row * $pitch_y + $plate + 0.29}]
+        rect via5 [expr {$left + 1.29}] $y [expr {$left + 1.91}] [expr {$y + 0.62}]
+        rect via5 [expr {$right + 1.29}] $y [expr {$right + 1.91}] [expr {$y + 0.62}]
     }
     for {set column -1} {$column < $count} {incr column} {
-        set x [expr {$x0 + $column * $pitch_x + $plate + 0.19}]
-        rect via5 $x [expr {$bottom + 1.39}] [expr {$x + 0.42}] [expr {$bottom + 1.81}]
-        rect via5 $x [expr {$upper + 1.39}] [expr {$x + 0.42}] [expr {$upper + 1.81}]
+        set x [expr {$x0 + $column * $pitch_x + $plate + 0.09}]
+        rect via5 $x [expr {$bottom + 1.29}] [expr {$x + 0.62}] [expr {$bottom + 1.91}]
+        rect via5 $x [expr {$upper + 1.29}] [expr {$x + 0.62}] [expr {$upper + 1.91}]
     }
 
     for {set column 0} {$column < $count} {incr column} {
@@ -96,8 +96,8 @@ proc draw_array {x0 y0 top} {
             set y_first [expr {$y0 + $active * $pitch_y}]
             rect metal6 [expr {$x + 0.6}] [expr {$y_first + 0.6}] [expr {$x + 2.6}] [expr {$upper - $pitch_y + 2.6}]
             for {set row $active} {$row + 1 < $rows} {incr row} {
-                set y [expr {$y0 + $row * $pitch_y + $plate + 0.39}]
-                rect via5 [expr {$x + 1.39}] $y [expr {$x + 1.81}] [expr {$y + 0.42}]
+                set y [expr {$y0 + $row * $pitch_y + $plate + 0.29}]
+                rect via5 [expr {$x + 1.29}] $y [expr {$x + 1.91}] [expr {$y + 0.62}]
             }
         }
 
