@@ -38,15 +38,16 @@ $(LOGIC)/sar_core.sp: $(LOGIC)/sar_core.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(KIT_SPICE) $@ --ports "$(CORE_PORTS)" \
 	    --buffer gclk=sg13g2_buf_8 --buffer rst_n=sg13g2_buf_4
 
-test: pytest signoff
+test: pytest layout-check signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-# The whole sign-off; the verdict is its last line
+# The whole sign-off, one verdict a configuration on its last line
 signoff: logic
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 # One conversion at the typical corner
