@@ -207,4 +207,6 @@ it was reviewed again by a reviewer who had not worked on it.
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
      - Blocks a row and CI
      - The lock holds signoff/cdac.limits.toml of kind analog, copied into the project.
-     - The lock check. signoff/cdac.toml comes with the drawn cdac and is pending.
+     - The lock check of signoff/cdac.toml, which CI runs. Its own rows (msb_residue, transfer
+       at codes 512, 511, 134 and 135) are met on the schematic and stay pending until the
+       drawn cdac matches its schematic.
