@@ -175,6 +175,15 @@ REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
    from 13 to 11.5 um, for 12.9 uA.
 
+REFP current of the divider at the fast corner
+   The same divider drew 21.2 uA at the fast corner and 125 C and 8.9 uA at the slow corner
+   and -40 C (schematic, vcm_wake bench). rhigh has a temperature coefficient of about
+   -2300 ppm/K and its sheet resistance is 25 % low at bcs, so its resistance fell to 0.6 of
+   the typical value. Both dividers are now rppd (+170 ppm/K, sheet resistance within 10 % at
+   the corners), with the same leg resistances at typical (37.5 and 8.1 kohm). The
+   vcm_wake bench now gives 12.9 uA at typical, 11.8 uA at slow and 14.0 uA at fast
+   (schematic).
+
 comparator
 ----------
 
