@@ -87,7 +87,7 @@ benchmark: logic
 CROSSINGS := fast_low_vdd,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator sample_boot cdac_settle cdac_transfer topswitch vcm_wake sleep
 crossings:
-	{ echo "crossings, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with local changes')"; \
+	{ echo "crossings, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!runs' || echo ' with local changes')"; \
 	  for bench in $(CROSSING_BENCHES); do \
 	      signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \
 	          --out build/crossings/$$bench || true; \

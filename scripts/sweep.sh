@@ -8,7 +8,7 @@ lsb_levels="-0.0009766,0.0009766"
 report=runs/sweep_$candidate.txt
 
 {
-    echo "sweep_$candidate, $(date -u +%Y-%m-%d), $(git rev-parse --short HEAD)$(git diff --quiet || echo ' with local changes')"
+    echo "sweep_$candidate, $(date -u +%Y-%m-%d), $(git rev-parse --short HEAD)$(git diff --quiet -- . ':!runs' || echo ' with local changes')"
     signoff sim runs/experiments.toml "sweep_$candidate" --corner typical --samples 0 -j "$jobs" \
         --at "vin=$levels,$lsb_levels" --out "build/sweep/$candidate-typical" || true
     signoff sim runs/experiments.toml "sweep_$candidate" --corner slow,fast --samples 0 -j "$jobs" \
