@@ -184,6 +184,20 @@ REFP current of the divider at the fast corner
    vcm_wake bench now gives 12.9 uA at typical, 11.8 uA at slow and 14.0 uA at fast
    (schematic).
 
+Transfer checked away from the input
+   Codes 512 and 511 applied after sampling vin = 0.10645 V read 0.88 LSB off in the
+   cdac_transfer bench (schematic, typical). The top plates were 0.105 V from balance, where
+   the top-plate parasitics scale the difference by about 1.6 %. A conversion only looks at
+   the sign of a residue within about 1 LSB, so this scaling changes no code. The bench now
+   samples the middle of code 511 before applying 512 and 511, as it already did for 134 and
+   135, and reads 0.022 LSB at most.
+
+Dummy units that did not extract as shorted
+   The first drawn cdac joined its dummy units through TopVia1 areas smaller than 0.62 um
+   square. Magic writes no cut for such an area, and DRC passes, so the dummies extracted as
+   separate floating nets. The vias are now drawn at Magic's full contact size, which gives a
+   0.42 um cut.
+
 comparator
 ----------
 

@@ -85,8 +85,8 @@ was not run on all 8 cores; from the same CPU total we expect about 35 minutes t
 
 ## Running it
 
-The project needs ngspice 45, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`
-and `signoff`, the project's sign-off tool, which must be installed on the machine. Only a run
+The project needs ngspice 45, Yosys with read_slang, Magic, the IHP SG13G2 PDK under
+`$PDK_ROOT` and `signoff`, the project's sign-off tool, which must be installed on the machine. Only a run
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
@@ -96,11 +96,15 @@ make convert-typical                                        # one conversion at 
 make test                                                   # unit tests and the whole sign-off
 ```
 
-`bash .ci/run` does all three from a fresh clone. Runs that are too long for CI are make
-targets whose output is kept in `runs/`: `make sleep-no-header`, `make step`,
-`make convert-en-late`, `make sweep` (every convert run for each candidate simulator setting),
-`make settings-check` (the chosen setting against half its reltol and maximum step) and
-`make benchmark` (CPU of one convert run at each corner).
+`bash .ci/run` does all three from a fresh clone. `make test` runs the unit tests, the own
+layout checks of the drawn cdac (`make layout-check`, which draws it first with `make layout`)
+and both configurations, signoff/cdac.toml and signoff/sar_adc.toml, each ending in its own
+verdict line. Runs that are too long for CI are make targets whose output is kept in `runs/`:
+`make sleep-no-header`, `make step`, `make convert-en-late`, `make sweep` (every convert run
+for each candidate simulator setting), `make settings-check` (the chosen setting against half
+its reltol and maximum step), `make benchmark` (CPU of one convert run at each corner) and
+`make crossings` (the block benches at the crossings of the corner ranges). `make layout-png`
+draws doc/cdac_layout.png from the GDS.
 
 ## Layout of the repository
 
@@ -114,4 +118,5 @@ targets whose output is kept in `runs/`: `make sleep-no-header`, `make step`,
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests of the measurement code, planted faults and experiment patches |
 | doc/ | architecture, design review, design failures |
+| layout/ | the Magic script that draws the cdac, and the own KLayout checks |
 | runs/ | recorded runs outside CI |
