@@ -151,12 +151,6 @@ high for eight gated clocks after EN, counted by sar_wake from RST_N, so the fas
 is off 100 ns before the first sampling instant. The first DONE comes 22 clocks (1.10 us)
 after EN.
 
-The VCM divider is two rppd legs of 37.5 kohm between REFP and REFN, switched by EN, and the
-fast-start divider is two rppd legs of 8.1 kohm, switched by FAST. rppd was chosen for its
-small temperature coefficient, so the divider draws 12.9 uA from REFP at typical, 11.8 uA at
-slow and 14.0 uA at fast (schematic, vcm_wake bench at the three corners). VCM is within
-0.93 mV of its final value at the first sampling instant at every corner (same runs).
-
 Blocks
 ------
 

@@ -176,13 +176,16 @@ REFP current of the divider
    from 13 to 11.5 um, for 12.9 uA.
 
 REFP current of the divider at the fast corner
-   The same divider drew 21.2 uA at the fast corner and 125 C and 8.9 uA at the slow corner
+   The rhigh divider draws 21.2 uA at the fast corner and 125 C and 8.9 uA at the slow corner
    and -40 C (schematic, vcm_wake bench). rhigh has a temperature coefficient of about
-   -2300 ppm/K and its sheet resistance is 25 % low at bcs, so its resistance fell to 0.6 of
-   the typical value. Both dividers are now rppd (+170 ppm/K, sheet resistance within 10 % at
-   the corners), with the same leg resistances at typical (37.5 and 8.1 kohm). The
-   vcm_wake bench now gives 12.9 uA at typical, 11.8 uA at slow and 14.0 uA at fast
-   (schematic).
+   -2300 ppm/K and its sheet resistance is 25 % low at bcs, so its resistance falls to 0.6 of
+   the typical value. Both dividers were built of rppd (+170 ppm/K) with the same leg
+   resistances at typical (37.5 and 8.1 kohm), which gave 12.9, 11.8 and 14.0 uA at typical,
+   slow and fast and kept every vcm_gen row. In the whole CI that followed, the convert run at
+   the slow corner and vin = 0.52832 V stopped at 563 ns, during the wake, with "timestep too
+   small" at refp_l, the bond-wire node of REFP. The changed netlist moved the step sequence,
+   as review U3 warns, and there was no time left to sweep it, so the divider went back to
+   rhigh and the rppd divider waits for a sweep of its own.
 
 Transfer checked away from the input
    Codes 512 and 511 applied after sampling vin = 0.10645 V read 0.88 LSB off in the
