@@ -12,7 +12,7 @@ unless the file says otherwise.
 | settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 3e-4, trtol = 14, KLU, 2 ns maximum step) against half the reltol and maximum step at the slow corner, at vin = -0.7373 V and 0.9502 V: the same codes (134 and 997) and the same wake (1049.2 ns) | this revision |
 | sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | this revision |
 | sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | this revision |
-| crossings.txt | `make crossings` | the six block benches and the sleep bench at the crossings of the corner ranges (ff at 1.08 V and 125 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, ff at 1.32 V and 125 C with wcs passives): every row met, the closest being comparator delay 2.54 ns at ss with bcs passives, vcm_boost_stress 1.54 V at ff with wcs passives, sample_boot settling 0.112 mV and dac tau 1.96 ns at ff and 1.08 V, and powerdown current 1.18 uA at ff with wcs passives | this revision |
+| crossings.txt | `make crossings` | the six block benches and the sleep bench at the crossings of the corner ranges (ff at 1.08 V and 125 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, ff at 1.32 V and 125 C with wcs passives): every row met, the closest being comparator delay 2.54 ns at ss with bcs passives, vcm_boost_stress 1.54 V at ff with wcs passives, sample_boot settling 0.112 mV and dac tau 1.96 ns at ff and 1.08 V, and powerdown current 1.18 uA at ff with wcs passives | run with the rppd VCM divider, which was then taken back to rhigh (doc/failures.rst); the rows of vcm_gen and sleep are the ones the divider can move |
 
 The first line of a record names the revision it ran on. Records written before the runs folder was left out of its
 local-changes flag (the sweeps) may carry that flag only because the record itself was being written.
