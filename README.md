@@ -62,12 +62,14 @@ Project rows, from the same run:
 | comparator_hold | 1 | 1 at every corner | comparator |
 | sample_boot_settle | 0.5 mV | 0.115 mV (fast, full-scale step) | sample_boot |
 | sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
+| sample_boot_stress | 1.65 V | 1.38 V (fast) | sample_boot |
 | msb_settling | 0.25 LSB | 0.047 LSB (fast) | cdac_settle |
 | dac_tau | 3.1 ns | 1.96 ns (slow) | cdac_settle |
-| dac_transfer | 0.2 LSB | 0.039 LSB | cdac_transfer, typical |
+| dac_transfer | 0.2 LSB | 0.023 LSB at codes 512, 511, 134 and 135 | cdac_transfer, typical |
 | topswitch_ron | 2 kohm | 0.85 kohm | topswitch, slow |
 | topswitch_leak | 0.5 LSB | 0.0086 LSB | topswitch, fast |
 | vcm_wake_error | 20 mV | 0.72 mV (typical) | vcm_wake |
+| vcm_boost_stress | 1.65 V | 1.54 V (fast) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
 CPU time of one convert run on one core (review R7), from `make benchmark` at
@@ -78,10 +80,12 @@ sweep the slow runs took up to 310 s. The convert runs use the KLU solver and tr
 chosen from that sweep (runs/sweep_trtol14_klu.txt), and the slow and fast runs stop after
 the first DONE. Most of the time goes to the 2 ns after each CLK edge, where the clock gate,
 the flops and the logic behind them switch, and three quarters of the deck's MOSFETs are
-logic. doc/failures.rst has the three attempts. The whole CI of this revision on a clean
-clone, held to 2 of the machine's 8 cores with `taskset -c 0,1` and an empty HOME, took
-105 minutes and 208 CPU minutes in all, inside the 120 minute limit for a 2-core machine. It
-was not run on all 8 cores; from the same CPU total we expect about 35 minutes there.
+logic. doc/failures.rst has the three attempts. The whole CI of this revision (109dadf) on a
+clean clone with an empty HOME took 35 minutes on all 8 cores and 254 CPU minutes, with
+every convert run through (261 to 591 s of CPU each, eight sharing the machine). It was not
+run on 2 cores this time. The previous revision's run held to 2 cores took 105 minutes for
+208 CPU minutes, and this revision adds about 4 CPU minutes (the cdac configuration and the
+layout checks), so we expect about 107 minutes there, against the 120 minute limit.
 
 ## Running it
 
