@@ -98,7 +98,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/cdac.gds
 
-build/layout/cdac.gds: layout/cdac.tcl
+build/layout/cdac.gds: layout/cdac.tcl layout/row_cells.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl cdac.gds \
 	    > magic.log 2>&1 < /dev/null

@@ -103,219 +103,62 @@ let top = v(xdut.boot_top)
 let bot = v(xdut.boot_bottom)
 let pg = v(xdut.pass_gate)
 let tail = v(xdut.tail)
+* larger() gives the larger of two numbers (formal names that no node or vector has)
+define larger(first_value, second_value) (first_value + second_value + abs(first_value - second_value)) / 2
 let stress_max_v = 0
-let m = vecmax(abs(trk - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - lateb))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(lateb - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(lateb))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(lateb - late))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - chg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(chg - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late - chg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - cmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(chg - cmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late - cmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(cmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(chg - conn))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(conn - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(chg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(conn))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late - nmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(nmid - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - nmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - dis))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(dis - nmid))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(dis))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(late - dis))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(dis - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(dis - arm))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(arm - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(arm))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(chg - bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - top))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vd - top))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(pg - top))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(pg - vg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(arm - pg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(pg - vd))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(trk - pg))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(pg - bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - vin))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(bot - vin))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(conn - vin))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(conn - bot))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vd - tail))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - tail))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(dis - tail))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(tail))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(vg - arr))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(arr - vin))
-if m > stress_max_v
-  let stress_max_v = m
-end
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - lateb)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(lateb - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(lateb)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(lateb - late)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - chg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(chg - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late - chg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - cmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(chg - cmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late - cmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(cmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(chg - conn)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(conn - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(chg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(conn)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late - nmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(nmid - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - nmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - dis)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(dis - nmid)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(dis)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(late - dis)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(dis - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(dis - arm)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(arm - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(arm)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(chg - bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - top)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vd - top)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(pg - top)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(pg - vg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(arm - pg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(pg - vd)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(trk - pg)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(pg - bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - vin)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(bot - vin)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(conn - vin)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(conn - bot)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vd - tail)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - tail)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(dis - tail)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(tail)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(vg - arr)))
+let stress_max_v = larger(stress_max_v, vecmax(abs(arr - vin)))
 echo "stress_max_v = $&stress_max_v"
 
 * supply current of the block

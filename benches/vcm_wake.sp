@@ -65,111 +65,35 @@ let sleep_current = i_sleep * 1e6
 echo "sleep_ref_ua = $&sleep_current"
 
 * terminal stress, every booster device and both top-plate switches
+* larger() gives the larger of two numbers (formal names that no node or vector has)
+define larger(first_value, second_value) (first_value + second_value + abs(first_value - second_value)) / 2
 let stress_max_v = 0
-let m = vecmax(abs(v(xvcm.boot_bottom) - v(xvcm.track_n)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.track_n)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.boot_bottom)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vdd) - v(vgt)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vgt) - v(xvcm.boot_top)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vdd) - v(xvcm.boot_top)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.boot_bottom) - v(vgt)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vgt) - v(vcm)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.boot_bottom) - v(vcm)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vgt) - v(xvcm.pass_gate)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_top)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.pass_gate) - v(track_top)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(track_top) - v(vdd)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.pass_gate) - v(vdd)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(track_top) - v(xvcm.boot_bottom)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_bottom)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vdd) - v(xvcm.tail)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(vgt) - v(xvcm.tail)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.tail) - v(xvcm.track_n)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.tail)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.track_n) - v(vdd)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(xvcm.tail) - v(vdd)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(topp) - v(vgt)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(topp) - v(vcm)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(topn) - v(vgt)))
-if m > stress_max_v
-  let stress_max_v = m
-end
-let m = vecmax(abs(v(topn) - v(vcm)))
-if m > stress_max_v
-  let stress_max_v = m
-end
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.boot_bottom) - v(xvcm.track_n))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.track_n))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.boot_bottom))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vdd) - v(vgt))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vgt) - v(xvcm.boot_top))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vdd) - v(xvcm.boot_top))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.boot_bottom) - v(vgt))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vgt) - v(vcm))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.boot_bottom) - v(vcm))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vgt) - v(xvcm.pass_gate))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_top))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.pass_gate) - v(track_top))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(track_top) - v(vdd))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.pass_gate) - v(vdd))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(track_top) - v(xvcm.boot_bottom))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.pass_gate) - v(xvcm.boot_bottom))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vdd) - v(xvcm.tail))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(vgt) - v(xvcm.tail))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.tail) - v(xvcm.track_n))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.tail))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.track_n) - v(vdd))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(xvcm.tail) - v(vdd))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(topp) - v(vgt))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(topp) - v(vcm))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(topn) - v(vgt))))
+let stress_max_v = larger(stress_max_v, vecmax(abs(v(topn) - v(vcm))))
 echo "stress_max_v = $&stress_max_v"
 .endc
 .end

@@ -208,6 +208,51 @@ schematic). The vcm_boost_stress row does the same for the booster in vcm_gen an
 switches (1.54 V at the fast corner, vcm_wake bench, schematic), which wake from 0 V with VGT
 already boosted.
 
+Layout of the cdac
+------------------
+
+The cdac is drawn by layout/cdac.tcl in Magic from the kit's cap_cmim and MOSFET generators
+(``make layout``), and the picture is doc/cdac_layout.png (``make layout-png``). Each array is
+38 columns of 16 units, 2 x 2 um cap_cmim at a pitch of 4.0 x 4.4 um, inside a ring of dummy
+units. A column holds the units of one node from the bottom row up and dummies above them, so
+each node's bottom plate is one Metal5 strip that leaves the array at the bottom edge. The
+column map is mirrored about the centre of the array for p9 (16 columns), p8 (8), p7 (4) and
+p6 (2). The eight columns in the middle hold p5, p4, p3, p2, p1 and the bridge units V1, B and
+C, one column each, so their centroids are off the centre (see below).
+
+=========  ==========================================================================
+Layer      Carries
+=========  ==========================================================================
+TopMetal1  top plates, one strip a column, joined over the bottom row
+TopMetal2  the top-plate bus across B and C, and the top plates over the rings
+Metal5     bottom plates, and the dummy ring to VSS
+Metal4     each column's exit down to its track
+Metal3     one track a node under each array, and the VSS shield under the top-plate routes
+=========  ==========================================================================
+
+Under the arrays sit two transistor rows: the driver of every node (input switch, break-before-make
+gates and output pair, with each output PMOS in its own REFP well) for the P array on the left and
+the N array on the right, and the two top-plate switches between them. The top plates come
+down between the arrays on TopMetal1 over a Metal3 VSS shield to the switches. The 20 pF of
+reference decoupling (20 cap_cmim of 26 x 26 um) is one row under the drivers. Every dummy has
+both plates on VSS, so LVS drops it and the extracted netlist carries it as a shorted capacitor.
+
+The groups p5 to p1 and the bridge units sit 0.5 to 3.5 unit pitches across and 4 to 7.5
+pitches below the array's centre. A linear gradient of the unit capacitance therefore shows in
+these small groups, and centring them needs the top-plate bus moved off the bottom row. This
+stays listed in ``signoff/pending``.
+
+signoff/cdac.toml is meant to judge the drawn cdac alone: the kit's DRC, LVS against
+circuits/cdac.sp, capacitance-only extraction, and two rows of our own on the extracted
+netlist at every corner, the MSB step residue 23.5 ns after the drivers switch and the
+transfer at codes 512, 511, 134 and 135. LVS refuses the estimated wire loads of the
+schematic, and the convert runs need either those loads or the extracted netlist. With the
+extracted netlist some convert runs still stop (doc/failures.rst), so in this revision the
+schematic keeps its wire loads, every simulation uses it, and signoff/cdac.toml has no layout
+key. The kit's DRC deck misses wide lines that are too close together, so layout/checks.py
+measures the wide-metal spacing and the substrate-tie distance (LU.b) on the drawing
+(``make layout-check``, which CI runs).
+
 Simulating the whole macro
 --------------------------
 

@@ -193,20 +193,24 @@ it was reviewed again by a reviewer who had not worked on it.
      - Settings chosen on one netlist say little about a replaced one.
      - Blocks the convert rows at a later landing
      - The sweep and the benchmark are run again after each netlist that the convert runs
-       simulate is replaced (the extracted cdac, the flow's netlist).
-     - ``make sweep`` and ``make benchmark``, rerun at each swap. No netlist has been swapped
+       simulate is replaced (the extracted cdac, the flow's netlist). With the extracted cdac
+       three sweeps each left one or two runs stopped, at the LSB decision or at the core's
+       power-up (doc/failures.rst), so the convert runs keep the schematic cdac for now.
+     - ``make sweep`` on the extracted cdac, not yet through. The flow's netlist is not built
        yet.
    * - U4
      - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
        unit on D8 barely moves the MSB residue.
      - Hides a fault
-     - The layout fault is aimed at the extracted cdac's transfer at code 512, and the circuit
-       fault that moves a model figure is planted in a block whose schematic feeds the model.
-     - Not built yet, pending with the layout and the model.
+     - The layout fault moves one p9 unit of the P array to p8 in layout/cdac.tcl, so p9 has
+       255 units and p8 has 129. When the drawing was judged, the transfer row on the
+       extracted cdac caught it at 0.92 to 0.94 LSB against 0.2 LSB. The circuit fault that
+       moves a model figure will be planted in a block whose schematic feeds the model.
+     - Pending until signoff/cdac.toml has the layout key, and with the model.
    * - U5
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
      - Blocks a row and CI
      - The lock holds signoff/cdac.limits.toml of kind analog, copied into the project.
-     - The lock check of signoff/cdac.toml, which CI runs. Its own rows (msb_residue, transfer
-       at codes 512, 511, 134 and 135) are met on the schematic and stay pending until the
-       drawn cdac matches its schematic.
+     - The lock check of signoff/cdac.toml, which CI runs. Its own rows (msb_residue, and
+       transfer at codes 512, 511, 134 and 135) are met on the schematic and stay pending
+       until the configuration has the layout key.

@@ -171,6 +171,33 @@ CPU time of a convert run
    chgtol = 1e-16 twice as many, so trtol was brought back to 14, where the same three
    levels go through.
 
+Convert runs with the extracted cdac
+   The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
+   with that netlist in the convert runs the sweep of all 32 runs has not yet gone through.
+   Each attempt changed the step sequence and moved the stops:
+
+   1. With a 0.5 um comparator latch tail, the typical runs at vin = 0.52832 V and
+      0.10645 V stopped at 1011.81 and 1961.71 ns, 1.8 ns after the CLK edge that fires the
+      LSB decision (entry below).
+   2. With the 1 um tail, 31 of 32 went through. The slow run at -0.94824 V stopped at
+      15.62 ns, 3.6 ns after EN rose, and a 20 ns run shows it in half a minute. At its
+      last good point the header had taken VDDD_SW from 0.52 to 0.82 V in 1.6 ns, with GCLK
+      high and every flop of sar_core held in reset, so the whole core came up inside a few
+      steps.
+   3. With the header's gate turned on through about 100 kohm of rhigh, the rail rises over
+      a few ns and the 20 ns run goes through, but the typical runs at 0.31738 V and
+      -0.0009766 V stopped at 1011.82 and 2011.84 ns, again at the LSB decision. The latch
+      nodes flip inside one step on a residue of under 1 LSB, as in the trtol = 20 stops
+      above.
+
+   A 1015 ns run of the 0.31738 V case goes through with 50 ohm across the bench's 1 nH
+   reference lines, or with a 1 x 1 um NMOS capacitor on each latch node, and the 20 ns run
+   of the second attempt went through with a 1 ns maximum step as well, so the stops remain
+   sensitive to the step sequence. Until every convert run goes through with the extracted
+   cdac, the convert runs of CI simulate the schematic cdac with its estimated wire loads.
+   LVS refuses those ideal capacitors, so signoff/cdac.toml does not judge the drawing yet
+   either.
+
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
    from 13 to 11.5 um, for 12.9 uA.
@@ -223,3 +250,14 @@ Delay measured at the wrong trip point
 Gate current shifted the input bias
    With a 1 Gohm bias path in the bench, about 6 pA of gate current moved the inputs 6 mV
    above VCM. The bias resistor is now 10 Mohm.
+
+Narrower latch tail stopped two convert runs
+   The comparator draws 5.34 uW at typical against its 5 uW share of the power budget. About
+   157 fJ of the 534 fJ per decision comes through the latch tail, mostly as a crowbar through
+   the cross-coupled PMOS into the latch inputs while DP and DN fall. A 0.5 um tail brought the
+   comparator to 4.91 uW, with 2.87 ns of delay at slow and an offset sigma of 1.61 mV at
+   typical (schematic, comparator bench). With the extracted cdac, the convert sweep then
+   stopped at typical for vin = 0.52832 V and 0.10645 V, at 1011.81 and 1961.71 ns, each 1.8 ns
+   after the CLK edge that fires the LSB decision. A 1015 ns run of the first case stops with
+   the 0.5 um tail and runs through with the 1 um tail, at the same CPU time. The tail stays at
+   1 um, and the comparator's share of the budget is still listed in ``signoff/pending``.

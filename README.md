@@ -30,8 +30,9 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone, which
 runs `signoff run signoff/sar_adc.toml`) of the circuits and benches of this revision, on the
-schematic, with the synthesized logic as stdcells. No
-layout is drawn yet and the model is not built, so no figure is extracted or from the model.
+schematic, with the synthesized logic as stdcells. The cdac is drawn (layout/cdac.tcl and
+doc/cdac_layout.png), but its extracted netlist is not yet in these runs (doc/failures.rst),
+and the model is not built, so no figure is extracted or from the model.
 The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md` after a run.
 
 | Row | Limit | Result | Corner | State |
