@@ -164,7 +164,8 @@ it was reviewed again by a reviewer who had not worked on it.
        truncation-error control still sets the step at every edge), and the slow and fast runs
        stop after the first DONE (U1). The convert runs use the KLU solver and trtol = 14,
        chosen from the option sweep (doc/failures.rst). The whole CI on two cores took 105
-       minutes.
+       minutes at one revision and 126 minutes at a later one with the same netlists, past
+       the 120 minute limit.
      - ``make benchmark`` (runs/benchmark.txt), ``make sweep`` (runs/sweep_trtol14_klu.txt)
        and the README's CPU paragraph. The typical run is still over the budget, so it stays in
        ``signoff/pending``.
@@ -194,7 +195,7 @@ it was reviewed again by a reviewer who had not worked on it.
      - Blocks the convert rows at a later landing
      - The sweep and the benchmark are run again after each netlist that the convert runs
        simulate is replaced (the extracted cdac, the flow's netlist). With the extracted cdac
-       three sweeps each left one or two runs stopped, at the LSB decision or at the core's
+       five attempts each left one or more runs stopped, at the LSB decision or at the core's
        power-up (doc/failures.rst), so the convert runs keep the schematic cdac for now.
      - ``make sweep`` on the extracted cdac, not yet through. The flow's netlist is not built
        yet.

@@ -174,7 +174,8 @@ CPU time of a convert run
 Convert runs with the extracted cdac
    The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
    with that netlist in the convert runs the sweep of all 32 runs has not yet gone through.
-   Each attempt changed the step sequence and moved the stops:
+   Each attempt changed the step sequence and moved the stops. None of these circuit changes
+   is in this revision:
 
    1. With a 0.5 um comparator latch tail, the typical runs at vin = 0.52832 V and
       0.10645 V stopped at 1011.81 and 1961.71 ns, 1.8 ns after the CLK edge that fires the
@@ -189,14 +190,21 @@ Convert runs with the extracted cdac
       -0.0009766 V stopped at 1011.82 and 2011.84 ns, again at the LSB decision. The latch
       nodes flip inside one step on a residue of under 1 LSB, as in the trtol = 20 stops
       above.
+   4. With a 1 x 1 um NMOS capacitor on each latch node as well, so that the nodes' charge
+      stays above ngspice's chgtol while they flip, all 12 typical runs went through, but
+      every slow run stopped between 18.9 and 21.4 ns, while the slower rail brought the
+      core up.
+   5. With the latch capacitors and the header driven directly again, 31 runs went through
+      (the fast run at vin = 0.95020 V was not run to its end), and the slow run at
+      0.52832 V stopped at 15.88 ns, again while the core powered up.
 
-   A 1015 ns run of the 0.31738 V case goes through with 50 ohm across the bench's 1 nH
-   reference lines, or with a 1 x 1 um NMOS capacitor on each latch node, and the 20 ns run
-   of the second attempt went through with a 1 ns maximum step as well, so the stops remain
-   sensitive to the step sequence. Until every convert run goes through with the extracted
-   cdac, the convert runs of CI simulate the schematic cdac with its estimated wire loads.
-   LVS refuses those ideal capacitors, so signoff/cdac.toml does not judge the drawing yet
-   either.
+   A 1015 ns run of the 0.31738 V case also goes through with 50 ohm across the bench's 1 nH
+   reference lines, and the 20 ns run of the second attempt went through with a 1 ns maximum
+   step, so the stops remain sensitive to the step sequence. The latch capacitors removed
+   the stops at the LSB decision in every run tried, and the core's power-up is the case
+   left. Until every convert run goes through with the extracted cdac, the convert runs of
+   CI simulate the schematic cdac with its estimated wire loads. LVS refuses those ideal
+   capacitors, so signoff/cdac.toml does not judge the drawing yet either.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened

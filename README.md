@@ -81,12 +81,13 @@ sweep the slow runs took up to 310 s. The convert runs use the KLU solver and tr
 chosen from that sweep (runs/sweep_trtol14_klu.txt), and the slow and fast runs stop after
 the first DONE. Most of the time goes to the 2 ns after each CLK edge, where the clock gate,
 the flops and the logic behind them switch, and three quarters of the deck's MOSFETs are
-logic. doc/failures.rst has the three attempts. The whole CI of this revision (109dadf) on a
-clean clone with an empty HOME took 35 minutes on all 8 cores and 254 CPU minutes, with
-every convert run through (261 to 591 s of CPU each, eight sharing the machine). It was not
-run on 2 cores this time. The previous revision's run held to 2 cores took 105 minutes for
-208 CPU minutes, and this revision adds about 4 CPU minutes (the cdac configuration and the
-layout checks), so we expect about 107 minutes there, against the 120 minute limit.
+logic. doc/failures.rst has the three attempts. The whole CI of this revision (8d9d7c3) on a
+clean clone with an empty HOME, held to 2 cores, took 126 minutes, past the 120 minute
+limit. Its convert runs took 534 to 581 s of CPU each at typical, 302 to 350 s at slow and
+298 to 379 s at fast, 202 CPU minutes in all. The simulated netlists are those of the
+previous revision, whose run held to 2 cores took 105 minutes, so the margin we counted on
+does not hold on this machine, and the CPU must come down (`signoff/pending`) before the
+extracted cdac and the flow's netlist go into the convert runs. It was not run on 8 cores.
 
 ## Running it
 
