@@ -21,13 +21,8 @@ proc gate_track {index} {
     return [expr {$row_pad + 0.6 + $index * $row_track_pitch + $row_track_width}]
 }
 
-proc row_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
 proc pad_square {layer x y half} {
-    row_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # One generated device per type and size, with its box and terminals
@@ -80,7 +75,7 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
         set kind [lindex $element 0]
         if {$kind eq "gap"} {
             if {$well ne ""} {
-                row_rect nwell $well_x $well_low [expr {$x - $row_space}] $well_high
+                rect nwell $well_x $well_low [expr {$x - $row_space}] $well_high
                 set well ""
             }
             set x [expr {$x - $row_space + $row_well_gap}]
@@ -96,7 +91,7 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
             set net [lindex $element 1]
             set centre [expr {$x + 0.3}]
             set diffusion [dict get {ptap psd ntap nsd} $kind]
-            row_rect $diffusion [expr {$centre - 0.3}] -0.3 [expr {$centre + 0.3}] 0.3
+            rect $diffusion [expr {$centre - 0.3}] -0.3 [expr {$centre + 0.3}] 0.3
             pad_square [string index $diffusion 0]sc $centre 0 0.18
             lappend sd [list $net $centre 0]
             if {$kind eq "ntap"} {
@@ -126,7 +121,7 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
         set x [expr {$x + $right - $left + $row_space}]
     }
     if {$well ne ""} {
-        row_rect nwell $well_x $well_low [expr {$x - $row_space}] $well_high
+        rect nwell $well_x $well_low [expr {$x - $row_space}] $well_high
     }
     set width [expr {$x - $row_space + 0.6}]
     set cell_width($name) $width
@@ -149,15 +144,15 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
         lassign $terminal net tx ty
         set y_track [expr {[sd_track [lsearch $sd_slots $net]] - $row_track_width / 2}]
         set y_pad [expr {-$row_pad}]
-        row_rect metal1 [expr {$tx - 0.13}] [expr {$y_pad - 0.15}] [expr {$tx + 0.13}] $ty
+        rect metal1 [expr {$tx - 0.13}] [expr {$y_pad - 0.15}] [expr {$tx + 0.13}] $ty
         pad_square via1 $tx $y_pad 0.1
         pad_square metal2 $tx $y_pad 0.15
-        row_rect metal2 [expr {$tx - 0.1}] $y_track [expr {$tx + 0.1}] $y_pad
+        rect metal2 [expr {$tx - 0.1}] $y_track [expr {$tx + 0.1}] $y_pad
         pad_square metal2 $tx $y_track 0.15
         pad_square via2 $tx $y_track 0.1
         pad_square metal3 $tx $y_track 0.15
         pad_square via3 $tx $y_track 0.1
-        row_rect metal3 [expr {$tx - 0.15}] [expr {$y_track - 0.25}] [expr {$tx + 0.15}] [expr {$y_track + 0.25}]
+        rect metal3 [expr {$tx - 0.15}] [expr {$y_track - 0.25}] [expr {$tx + 0.15}] [expr {$y_track + 0.25}]
         dict lappend extents $net $tx
     }
 
@@ -166,13 +161,13 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
         lassign $terminal net tx ty
         set y_track [expr {[gate_track [lsearch $gate_slots $net]] - $row_track_width / 2}]
         set y_pad $row_pad
-        row_rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] $y_pad
+        rect metal1 [expr {$tx - 0.1}] $ty [expr {$tx + 0.1}] $y_pad
         pad_square metal1 $tx $y_pad 0.15
         pad_square via1 $tx $y_pad 0.1
-        row_rect metal2 [expr {$tx - 0.15}] [expr {$y_pad - 0.25}] [expr {$tx + 0.15}] [expr {$y_pad + 0.25}]
+        rect metal2 [expr {$tx - 0.15}] [expr {$y_pad - 0.25}] [expr {$tx + 0.15}] [expr {$y_pad + 0.25}]
         pad_square via2 $tx $y_pad 0.1
         pad_square metal3 $tx $y_pad 0.15
-        row_rect metal3 [expr {$tx - 0.1}] $y_pad [expr {$tx + 0.1}] $y_track
+        rect metal3 [expr {$tx - 0.1}] $y_pad [expr {$tx + 0.1}] $y_track
         pad_square metal3 $tx $y_track 0.15
         pad_square via3 $tx $y_track 0.1
         dict lappend extents $net $tx
@@ -182,7 +177,7 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
     dict for {net lx} $lanes {
         set y_low [expr {[sd_track [lsearch $sd_slots $net]] - $row_track_width / 2}]
         set y_high [expr {[gate_track [lsearch $gate_slots $net]] - $row_track_width / 2}]
-        row_rect metal5 [expr {$lx - 0.2}] [expr {$y_low - 0.2}] [expr {$lx + 0.2}] [expr {$y_high + 0.2}]
+        rect metal5 [expr {$lx - 0.2}] [expr {$y_low - 0.2}] [expr {$lx + 0.2}] [expr {$y_high + 0.2}]
         pad_square via4 $lx $y_low 0.1
         pad_square via4 $lx $y_high 0.1
         dict lappend extents $net $lx
@@ -194,12 +189,12 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
             set net [lindex $slots $index]
             set y_top [$track $index]
             if {$net in $spanning} {
-                row_rect metal4 0 [expr {$y_top - $row_track_width}] $width $y_top
+                rect metal4 0 [expr {$y_top - $row_track_width}] $width $y_top
             } elseif {$net in {NODE BIT TOPP TOPN VCM VGT}} {
-                row_rect metal4 0.2 [expr {$y_top - $row_track_width}] [expr {$width - 0.2}] $y_top
+                rect metal4 0.2 [expr {$y_top - $row_track_width}] [expr {$width - 0.2}] $y_top
             } elseif {[dict exists $extents $net]} {
                 set xs [dict get $extents $net]
-                row_rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y_top - $row_track_width}] \
+                rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y_top - $row_track_width}] \
                     [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y_top
             }
         }
