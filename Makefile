@@ -44,14 +44,14 @@ pytest:
 	python3 -m pytest -q tests
 
 # The whole sign-off, one verdict a configuration on its last line
-signoff: logic
+signoff: logic layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 # One conversion at the typical corner
-convert-typical: logic
+convert-typical: logic layout
 	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL)
 
 # Recorded runs outside CI; results go to runs/
@@ -67,11 +67,11 @@ convert-en-late: logic
 
 # Simulator settings of the convert runs: every candidate at every level and corner
 CANDIDATES ?= trtol14_klu trtol20_klu
-sweep: logic
+sweep: logic layout
 	for candidate in $(CANDIDATES); do sh scripts/sweep.sh $$candidate $(JOBS); done
 
 # The chosen settings against half their reltol and maximum step, at the slow corner
-settings-check: logic
+settings-check: logic layout
 	{ signoff sim signoff/sar_adc.toml convert --corner slow --samples 0 -j 2 \
 	      --at vin=$(CHECK_LEVELS) --out build/settings/chosen; \
 	  signoff sim runs/experiments.toml settings_half --corner slow --samples 0 -j 2 \
@@ -79,7 +79,7 @@ settings-check: logic
 	  grep -H "^conversion" build/settings/*/spec/*/*/command.log; } 2>&1 | tee runs/settings_check.txt
 
 # CPU of one convert run at each corner, one run a core
-benchmark: logic
+benchmark: logic layout
 	signoff sim signoff/sar_adc.toml convert --corner typical,slow,fast --samples 0 -j 3 \
 	    --at vin=$(LEVEL) --out build/benchmark 2>&1 | tee runs/benchmark.txt
 

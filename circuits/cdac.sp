@@ -119,19 +119,6 @@ XD_p1 p1 bit1 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=4.5u wp=0.15u plen
 XD_pb pb bit0 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
 XD_pc pc CBIT RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
 
-* wire estimates, Metal5 bottom plates to substrate at 5 % of each node
-CW_p9 p9 VSS 81f
-CW_p8 p8 VSS 40f
-CW_p7 p7 VSS 20f
-CW_p6 p6 VSS 10f
-CW_p5 p5 VSS 5.1f
-CW_p4 p4 VSS 2.5f
-CW_p3 p3 VSS 1.3f
-CW_p2 p2 VSS 0.63f
-CW_p1 p1 VSS 0.32f
-CW_pb pb VSS 0.32f
-CW_pc pc VSS 0.32f
-CW_v1 v1 VSS 0.63f
 .ends cdac_array
 
 .subckt cdac VINP VINN VGP VGN TOPP TOPN VCM VGT REFP REFN
@@ -170,15 +157,4 @@ XCREF18 REFP REFN cap_cmim w=26u l=26u
 XCREF19 REFP REFN cap_cmim w=26u l=26u
 XCREF20 REFP REFN cap_cmim w=26u l=26u
 
-* wire estimates
-CW_TOPP TOPP VSS 50f
-CW_TOPN TOPN VSS 50f
-CW_REFP REFP VSS 100f
-CW_REFN REFN VSS 100f
-CW_VGP VGP VSS 30f
-CW_VGN VGN VSS 30f
-CW_VINP VINP VSS 30f
-CW_VINN VINN VSS 30f
-CW_VGT VGT VSS 10f
-CW_RUN RUN VSS 20f
 .ends cdac
