@@ -19,7 +19,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	sweep settings-check benchmark crossings layout layout-check layout-png clean
+	families sweep settings-check benchmark crossings layout layout-check layout-png clean
 
 all: logic
 
@@ -64,6 +64,11 @@ step: logic
 convert-en-late: logic
 	signoff sim runs/experiments.toml convert_en_late --corner typical --samples 0 -j 1 \
 	    --at vin=$(LEVEL) | tee runs/convert_en_late.txt
+
+# Short runs around each recorded simulator stop, under today's and the chosen setting
+SETTINGS ?= today chgtol_loose
+families: logic layout
+	sh scripts/families.sh $(JOBS) $(SETTINGS)
 
 # Simulator settings of the convert runs: every candidate at every level and corner
 CANDIDATES ?= trtol14_klu trtol20_klu

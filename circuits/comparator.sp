@@ -22,8 +22,8 @@ XMCN CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u 
 * preamp
 Xpre INP INN CLK DP DN VDD VSS comparator_preamp
 
-* latch tail, 1u limits the crowbar current while DP and DN fall
-XMLT ltail CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* latch tail, 0.5u limits the crowbar current while DP and DN fall
+XMLT ltail CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * cross-coupled PMOS, 4u/0.26u because their mismatch counts most in the latch
 XMLP1 LP LN ltail VDD sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMLP2 LN LP ltail VDD sg13_lv_pmos w=4u l=0.26u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u

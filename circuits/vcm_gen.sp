@@ -9,16 +9,18 @@ XMN_FAST fast_n FAST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=
 XMP_TT track_n TRACK_TOP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 XMN_TT track_n TRACK_TOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* main divider, about 78 kohm for 13 uA from REFP
+* Main divider, about 78 kohm for 13 uA from REFP. It is rppd because its resistance
+* moves by under 9 % over the corners, while rhigh falls to 0.6 of its typical value
+* at the fast corner and 125 C.
 XMP_MAIN REFP en_n main_top REFP sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u  $ about 1.2 kohm, matches the NMOS
-XR_MAIN_TOP main_top VCM VSS rhigh w=0.5u l=11.5u b=0 m=1
-XR_MAIN_BOT VCM main_bot VSS rhigh w=0.5u l=11.5u b=0 m=1
+XR_MAIN_TOP main_top VCM VSS rppd w=0.5u l=73.7u b=0 m=1  $ 37.5 kohm, minimum width to keep it short
+XR_MAIN_BOT VCM main_bot VSS rppd w=0.5u l=73.7u b=0 m=1  $ same as the top leg, for the ratio
 XMN_MAIN main_bot EN REFN VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * fast-start divider, same ratio at a quarter of the impedance
 XMP_FST REFP fast_n fast_top REFP sg13_lv_pmos w=10u l=0.13u ad=2.9p as=2.9p pd=20.58u ps=20.58u
-XR_FAST_TOP fast_top VCM VSS rhigh w=1u l=5.4u b=0 m=1
-XR_FAST_BOT VCM fast_bot VSS rhigh w=1u l=5.4u b=0 m=1
+XR_FAST_TOP fast_top VCM VSS rppd w=1u l=31.4u b=0 m=1  $ 8.1 kohm, 1 um wide so the width spread upsets the ratio half as much
+XR_FAST_BOT VCM fast_bot VSS rppd w=1u l=31.4u b=0 m=1  $ same as the top leg, for the ratio
 XMN_FST fast_bot FAST REFN VSS sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
 
 * VCM decoupling

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -39,9 +40,8 @@ def write_layout(path, shapes, top="cdac"):
 
 
 def run_checks(path, *options, top="cdac"):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("PYTHON_EXE is not set, so the layout checks cannot run")
+    # The kit's Python when set, else the one running the tests, which has klayout
+    python = os.environ.get("PYTHON_EXE") or sys.executable
     command = [python, str(SCRIPT), str(path)]
     if top:
         command += ["--top", top]

@@ -1,0 +1,54 @@
+#!/bin/sh
+# Stop families under each simulator setting: families.sh JOBS SETTING...
+set -eu
+jobs=$1
+shift
+report=runs/families.txt
+mkdir -p build/families
+
+# name, corner, level, end of run, members, experiment patch or -
+families="
+powerup_slow slow -0.94824 25e-9 9 -
+rppd_slow slow 0.52832 566e-9 9 -
+tail_lsb_high typical 0.52832 1015e-9 3 -
+tail_lsb_low typical 0.10645 1965e-9 3 -
+header_gate_high typical 0.31738 1015e-9 3 header_gate_resistor
+header_gate_low typical -0.0009766 2015e-9 3 header_gate_resistor
+"
+
+# A patched copy for the families of an experiment
+copy_with() {
+    copy=build/families/copy_$1
+    rm -rf "$copy"
+    mkdir -p "$copy/build"
+    git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
+    cp -r build/logic build/layout "$copy/build/"
+    patch -s -d "$copy" -p1 < "tests/experiments/$1.patch"
+}
+
+{
+    echo "families, $(date -u +%Y-%m-%d), $(git rev-parse --short HEAD)$(git diff --quiet -- . ':!runs' || echo ' with local changes')"
+    echo "$families" | while read -r name corner level until members patch; do
+        [ -n "$name" ] || continue
+        root=.
+        if [ "$patch" != "-" ]; then
+            [ -d "build/families/copy_$patch" ] || copy_with "$patch"
+            root=build/families/copy_$patch
+        fi
+        for setting in "$@"; do
+            out=$(pwd)/build/families/$setting-$name
+            ( cd "$root" && STOP_FAMILY_UNTIL=$until STOP_FAMILY_MEMBERS=$members STOP_FAMILY_JOBS=$jobs \
+                signoff sim runs/experiments.toml "family_$setting" --corner "$corner" --samples 0 -j 1 \
+                    --at "vin=$level" --out "$out" >"$out.txt" 2>&1 ) || true
+            stopped=$(sed -n 's/^stopped = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
+            total=$(sed -n 's/^members = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
+            echo "$name ($corner, vin = $level V, to $until s) under $setting: ${stopped:-no result} of ${total:-?} stopped"
+            grep -h "^member " "$out"/spec/*/*/command.log 2>/dev/null | sed 's/^/    /' || echo "    no member ran; see $out.txt"
+            if [ -z "$stopped" ]; then
+                echo "    the family did not run to its end, so it is not judged"
+            elif [ "$setting" = today ] && [ "$stopped" = 0 ]; then
+                echo "    this family no longer stops under today's setting, so it checks nothing and needs new members"
+            fi
+        done
+    done
+} 2>&1 | tee "$report"
