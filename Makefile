@@ -1,5 +1,8 @@
 # ratio-sar build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -19,7 +22,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	families sweep settings-check benchmark crossings layout layout-check layout-png clean
+	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png clean
 
 all: logic
 
@@ -68,12 +71,18 @@ convert-en-late: logic
 # Short runs around each recorded simulator stop, under today's and the chosen setting
 SETTINGS ?= today chgtol_loose
 families: logic layout
-	sh scripts/families.sh $(JOBS) $(SETTINGS)
+	bash scripts/families.sh $(JOBS) $(SETTINGS)
 
 # Simulator settings of the convert runs: every candidate at every level and corner
 CANDIDATES ?= trtol14_klu trtol20_klu
 sweep: logic layout
 	for candidate in $(CANDIDATES); do sh scripts/sweep.sh $$candidate $(JOBS); done
+
+# The chosen setting's codes against the tight reference's, run by run
+CHOSEN ?= chgtol_loose
+REFERENCE ?= chgtol
+sweep-compare:
+	bash scripts/compare_codes.sh $(CHOSEN) $(REFERENCE) 2>&1 | tee runs/sweep_compare.txt
 
 # The chosen settings against half their reltol and maximum step, at the slow corner
 settings-check: logic layout

@@ -1,6 +1,6 @@
-#!/bin/sh
+#!/usr/bin/env bash
 # Stop families under each simulator setting: families.sh JOBS SETTING...
-set -eu
+set -euo pipefail
 jobs=$1
 shift
 report=runs/families.txt
@@ -16,6 +16,22 @@ header_gate_high typical 0.31738 1015e-9 3 header_gate_resistor
 header_gate_low typical -0.0009766 2015e-9 3 header_gate_resistor
 "
 
+# Three members at once a family, and as many families at once as the jobs allow
+member_jobs=$(( jobs < 3 ? jobs : 3 ))
+pair_jobs=$(( jobs / member_jobs ))
+
+if [ "${1:-}" = --pair ]; then
+    read -r name corner level until members patch setting <<<"${*:2}"
+    root=.
+    [ "$patch" = - ] || root=build/families/copy_$patch
+    out=$(pwd)/build/families/$setting-$name
+    rm -rf "$out"
+    ( cd "$root" && STOP_FAMILY_UNTIL=$until STOP_FAMILY_MEMBERS=$members STOP_FAMILY_JOBS=$member_jobs \
+        signoff sim runs/experiments.toml "family_$setting" --corner "$corner" --samples 0 -j 1 \
+            --at "vin=$level" --out "$out" >"$out.txt" 2>&1 ) || true
+    exit 0
+fi
+
 # A patched copy for the families of an experiment
 copy_with() {
     copy=build/families/copy_$1
@@ -26,29 +42,39 @@ copy_with() {
     patch -s -d "$copy" -p1 < "tests/experiments/$1.patch"
 }
 
+for patch in $(echo "$families" | awk 'NF && $6 != "-" {print $6}' | sort -u); do
+    copy_with "$patch"
+done
+
+# Every family under every setting, longest first
+echo "$families" | awk 'NF' | sort -k4 -g -r | while read -r line; do
+    for setting in "$@"; do
+        echo "$line $setting"
+    done
+done | xargs -P "$pair_jobs" -I{} bash "$0" "$jobs" --pair {}
+
+# Report in the table's order
+unjudged=0
+silent=0
 {
     echo "families, $(date -u +%Y-%m-%d), $(git rev-parse --short HEAD)$(git diff --quiet -- . ':!runs' || echo ' with local changes')"
-    echo "$families" | while read -r name corner level until members patch; do
+    while read -r name corner level until members patch; do
         [ -n "$name" ] || continue
-        root=.
-        if [ "$patch" != "-" ]; then
-            [ -d "build/families/copy_$patch" ] || copy_with "$patch"
-            root=build/families/copy_$patch
-        fi
         for setting in "$@"; do
-            out=$(pwd)/build/families/$setting-$name
-            ( cd "$root" && STOP_FAMILY_UNTIL=$until STOP_FAMILY_MEMBERS=$members STOP_FAMILY_JOBS=$jobs \
-                signoff sim runs/experiments.toml "family_$setting" --corner "$corner" --samples 0 -j 1 \
-                    --at "vin=$level" --out "$out" >"$out.txt" 2>&1 ) || true
+            out=build/families/$setting-$name
             stopped=$(sed -n 's/^stopped = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
             total=$(sed -n 's/^members = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
             echo "$name ($corner, vin = $level V, to $until s) under $setting: ${stopped:-no result} of ${total:-?} stopped"
             grep -h "^member " "$out"/spec/*/*/command.log 2>/dev/null | sed 's/^/    /' || echo "    no member ran; see $out.txt"
             if [ -z "$stopped" ]; then
                 echo "    the family did not run to its end, so it is not judged"
+                unjudged=$((unjudged + 1))
             elif [ "$setting" = today ] && [ "$stopped" = 0 ]; then
                 echo "    this family no longer stops under today's setting, so it checks nothing and needs new members"
+                silent=$((silent + 1))
             fi
         done
-    done
+    done <<<"$families"
+    echo "families not judged: $unjudged; families that no longer stop under today's setting: $silent"
+    [ "$unjudged" = 0 ] && [ "$silent" = 0 ]
 } 2>&1 | tee "$report"
