@@ -204,14 +204,15 @@ it was reviewed again by a reviewer who had not worked on it.
        unit on D8 barely moves the MSB residue.
      - Hides a fault
      - The layout fault moves one p9 unit of the P array to p8 in layout/cdac.tcl, so p9 has
-       255 units and p8 has 129. When the drawing was judged, the transfer row on the
-       extracted cdac caught it at 0.92 to 0.94 LSB against 0.2 LSB. The circuit fault that
-       moves a model figure will be planted in a block whose schematic feeds the model.
-     - Pending until signoff/cdac.toml has the layout key, and with the model.
+       255 units and p8 has 129. The circuit fault that moves a model figure will be planted
+       in a block whose schematic feeds the model.
+     - The fault ``cdac_p9_unit_on_p8`` of signoff/cdac.toml, a patch applied to a copy and
+       caught by the transfer row on the extracted cdac at 0.92 to 0.94 LSB against 0.2 LSB.
+       The model's fault is pending with the model.
    * - U5
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
      - Blocks a row and CI
      - The lock holds signoff/cdac.limits.toml of kind analog, copied into the project.
-     - The lock check of signoff/cdac.toml, which CI runs. Its own rows (msb_residue, and
-       transfer at codes 512, 511, 134 and 135) are met on the schematic and stay pending
-       until the configuration has the layout key.
+     - The lock check of signoff/cdac.toml, which CI runs. The configuration has the layout
+       key, so DRC, LVS, msb_residue and transfer (codes 512, 511, 134 and 135) are judged on
+       the drawn and extracted cdac.

@@ -15,6 +15,7 @@ import convert  # noqa: E402
 
 MAX_STEPS = (2.0e-9, 1.9e-9, 1.8e-9)
 EN_SHIFTS = (0.0, 0.1e-9, 0.25e-9)
+EXTRA_EN_SHIFTS = (0.05e-9, 0.15e-9, 0.2e-9, 0.3e-9, 0.35e-9, 0.4e-9)
 STOP = re.compile(r"(?i)timestep too small; time = ([0-9.eE+-]+)")
 TROUBLE = re.compile(r"(?im)^.*(error|simulation interrupted).*$")
 
@@ -92,7 +93,8 @@ def main():
     except ValueError as error:
         fail(f"a parameter is not a number: {error}")
 
-    grid = list(itertools.product(MAX_STEPS, EN_SHIFTS))
+    # The first nine members stay those of the earlier records, more come from finer EN phases
+    grid = list(itertools.product(MAX_STEPS, EN_SHIFTS)) + list(itertools.product(MAX_STEPS, EXTRA_EN_SHIFTS))
     if not 1 <= arguments.members <= len(grid):
         fail(f"members must lie between 1 and {len(grid)}")
     grid = grid[:arguments.members]
