@@ -3,6 +3,10 @@
 // drivers from clock 8, and CMP_CLK fires the comparator in clocks 9 to 18, one bit each,
 // MSB first. Each decision is taken at the falling edge, which also sets the next trial,
 // and clock 19 publishes DATA with a one-clock DONE.
+//
+// Only the counter and the five control flops see every edge. Each trial flop is clocked
+// through its own latch-based clock gate in the three clocks that write it, and DATA is a
+// latch that is open while DONE is high.
 module sar_core (
     input  logic       gclk,
     input  logic       rst_n,
@@ -14,16 +18,22 @@ module sar_core (
     output logic       cmp_clk,
     output logic [9:0] dacp,
     output logic [9:0] dacn,
-    output logic [9:0] data,
+    output wire  [9:0] data,
     output logic       done
 );
 
     localparam logic [4:0] LastClock = 5'd19;
+    localparam logic [4:0] ClearClock = 5'd7;
 
     logic [4:0] clock_index;
     logic [4:0] next_index;
     logic       cmp_enable;
+    logic       decision;
+    logic       gclk_n;
     logic [9:0] trial;
+    logic [9:0] trial_next;
+    logic [9:0] trial_write;
+    wire  [9:0] trial_clock;
 
     // Frame counter
     assign next_index = (clock_index == LastClock) ? 5'd0 : clock_index + 5'd1;
@@ -35,45 +45,70 @@ module sar_core (
             track_top <= 1'b0;
             run <= 1'b0;
             done <= 1'b0;
-            data <= 10'd0;
         end else begin
             clock_index <= next_index;
             track_top <= (next_index <= 5'd6);
             run <= (next_index >= 5'd8) && (next_index <= 5'd18);
             done <= (next_index == LastClock);
-            if (next_index == LastClock) begin
-                data <= trial;
-            end
         end
     end
 
-    // Falling-edge half: bottom-plate track, comparator enable, decisions
+    // Falling-edge half: bottom-plate track and comparator enable
     always_ff @(negedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             track <= 1'b0;
             cmp_enable <= 1'b0;
-            trial <= 10'd0;
         end else begin
             track <= (clock_index <= 5'd6);
             cmp_enable <= (clock_index >= 5'd8) && (clock_index <= 5'd17);
-            if (clock_index == 5'd7) begin
-                trial <= 10'b10_0000_0000;
-            end else if ((clock_index >= 5'd9) && (clock_index <= 5'd18)) begin
-                for (int bit_index = 0; bit_index < 10; bit_index++) begin
-                    if (bit_index == 18 - clock_index) begin
-                        trial[bit_index] <= cmpp & ~cmpn;
-                    end else if (bit_index == 17 - clock_index) begin
-                        trial[bit_index] <= 1'b1;
-                    end
-                end
-            end
         end
     end
 
     // cmp_enable only moves while gclk is low, so the gate cannot glitch
     assign cmp_clk = gclk & cmp_enable;
 
+    // Trial writes. Clock 7 loads the MSB trial, bit k is set in clock 17 - k and takes
+    // the decision in clock 18 - k, and the MSB takes its decision in clock 9.
+    assign decision = cmpp & ~cmpn;
+
+    always_comb begin
+        trial_write[9] = (clock_index == ClearClock) || (clock_index == 5'd9);
+        trial_next[9] = (clock_index == ClearClock) || decision;
+        for (int bit_index = 0; bit_index < 9; bit_index++) begin
+            trial_write[bit_index] = (clock_index == ClearClock)
+                || (clock_index == 5'(17 - bit_index)) || (clock_index == 5'(18 - bit_index));
+            trial_next[bit_index] = (clock_index != ClearClock)
+                && ((clock_index == 5'(17 - bit_index)) || decision);
+        end
+    end
+
+    // The gates pass the falling edge of gclk as a rising edge. Their latches take the
+    // write enables while gclk is high, after the counter has moved.
+    assign gclk_n = ~gclk;
+
+    for (genvar position = 0; position < 10; position++) begin : trial_bit
+        sg13g2_lgcp_1 gate (
+            .GCLK(trial_clock[position]), .CLK(gclk_n), .GATE(trial_write[position])
+        );
+
+        always_ff @(posedge trial_clock[position] or negedge rst_n) begin
+            if (!rst_n) begin
+                trial[position] <= 1'b0;
+            end else begin
+                trial[position] <= trial_next[position];
+            end
+        end
+    end
+
     assign dacp = trial;
     assign dacn = ~trial;
+
+    // DATA register. No trial bit moves from the falling edge of clock 18 to clock 7, so
+    // the latch can stay open for the whole of clock 19.
+    for (genvar position = 0; position < 10; position++) begin : data_bit
+        sg13g2_dlhrq_1 latch (
+            .Q(data[position]), .D(trial[position]), .GATE(done), .RESET_B(rst_n)
+        );
+    end
 
 endmodule
