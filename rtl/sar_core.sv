@@ -4,9 +4,9 @@
 // MSB first. Each decision is taken at the falling edge, which also sets the next trial,
 // and clock 19 publishes DATA with a one-clock DONE.
 //
-// Only the counter and the five control flops see every edge. Each trial flop is clocked
-// through its own latch-based clock gate in the three clocks that write it, and DATA is a
-// latch that is open while DONE is high.
+// Only the counter and the five control flops see every edge. The trial register is
+// clocked through a latch-based clock gate at the eleven falling edges that write it, and
+// DATA is a latch that is open while DONE is high.
 module sar_core (
     input  logic       gclk,
     input  logic       rst_n,
@@ -28,12 +28,10 @@ module sar_core (
     logic [4:0] clock_index;
     logic [4:0] next_index;
     logic       cmp_enable;
-    logic       decision;
     logic       gclk_n;
+    logic       trial_write;
+    wire        trial_clock;
     logic [9:0] trial;
-    logic [9:0] trial_next;
-    logic [9:0] trial_write;
-    wire  [9:0] trial_clock;
 
     // Frame counter
     assign next_index = (clock_index == LastClock) ? 5'd0 : clock_index + 5'd1;
@@ -67,35 +65,30 @@ module sar_core (
     // cmp_enable only moves while gclk is low, so the gate cannot glitch
     assign cmp_clk = gclk & cmp_enable;
 
-    // Trial writes. Clock 7 loads the MSB trial, bit k is set in clock 17 - k and takes
-    // the decision in clock 18 - k, and the MSB takes its decision in clock 9.
-    assign decision = cmpp & ~cmpn;
+    // Trial register, written at the falling edges of clocks 7 and 9 to 18 only. Clock 7
+    // loads the MSB trial, and each later one keeps the decision of bit 18 - clock and sets
+    // bit 17 - clock.
+    assign trial_write = (clock_index == ClearClock)
+        || ((clock_index >= 5'd9) && (clock_index <= 5'd18));
 
-    always_comb begin
-        trial_write[9] = (clock_index == ClearClock) || (clock_index == 5'd9);
-        trial_next[9] = (clock_index == ClearClock) || decision;
-        for (int bit_index = 0; bit_index < 9; bit_index++) begin
-            trial_write[bit_index] = (clock_index == ClearClock)
-                || (clock_index == 5'(17 - bit_index)) || (clock_index == 5'(18 - bit_index));
-            trial_next[bit_index] = (clock_index != ClearClock)
-                && ((clock_index == 5'(17 - bit_index)) || decision);
-        end
-    end
-
-    // The gates pass the falling edge of gclk as a rising edge. Their latches take the
-    // write enables while gclk is high, after the counter has moved.
+    // The gate passes the falling edge of gclk as a rising edge. Its latch takes the
+    // write enable while gclk is high, after the counter has moved.
     assign gclk_n = ~gclk;
 
-    for (genvar position = 0; position < 10; position++) begin : trial_bit
-        sg13g2_lgcp_1 gate (
-            .GCLK(trial_clock[position]), .CLK(gclk_n), .GATE(trial_write[position])
-        );
+    sg13g2_lgcp_1 trial_gate (.GCLK(trial_clock), .CLK(gclk_n), .GATE(trial_write));
 
-        always_ff @(posedge trial_clock[position] or negedge rst_n) begin
-            if (!rst_n) begin
-                trial[position] <= 1'b0;
-            end else begin
-                trial[position] <= trial_next[position];
+    always_ff @(posedge trial_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            trial <= 10'd0;
+        end else if (clock_index == ClearClock) begin
+            trial <= 10'b10_0000_0000;
+        end else begin
+            for (int bit_index = 0; bit_index < 10; bit_index++) begin
+                if (bit_index == 18 - clock_index) begin
+                    trial[bit_index] <= cmpp & ~cmpn;
+                end else if (bit_index == 17 - clock_index) begin
+                    trial[bit_index] <= 1'b1;
+                end
             end
         end
     end
