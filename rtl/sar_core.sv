@@ -32,6 +32,8 @@ module sar_core (
     logic       trial_write;
     wire        trial_clock;
     logic [9:0] trial;
+    logic [9:0] under_test;
+    logic [9:0] trial_next;
 
     // Frame counter
     assign next_index = (clock_index == LastClock) ? 5'd0 : clock_index + 5'd1;
@@ -77,19 +79,30 @@ module sar_core (
 
     sg13g2_lgcp_1 trial_gate (.GCLK(trial_clock), .CLK(gclk_n), .GATE(trial_write));
 
+    // The lowest set bit of the trial register is the bit under test, since every bit
+    // below it is still clear. It takes the decision and passes the trial one bit down.
+    always_comb begin
+        logic below_clear;
+        below_clear = 1'b1;
+        for (int bit_index = 0; bit_index < 10; bit_index++) begin
+            under_test[bit_index] = trial[bit_index] && below_clear;
+            below_clear = below_clear && !trial[bit_index];
+        end
+        for (int bit_index = 0; bit_index < 10; bit_index++) begin
+            trial_next[bit_index] = under_test[bit_index] ? (cmpp & ~cmpn) : trial[bit_index];
+            if (bit_index < 9) begin
+                trial_next[bit_index] = trial_next[bit_index] || under_test[bit_index + 1];
+            end
+        end
+    end
+
     always_ff @(posedge trial_clock or negedge rst_n) begin
         if (!rst_n) begin
             trial <= 10'd0;
         end else if (clock_index == ClearClock) begin
             trial <= 10'b10_0000_0000;
         end else begin
-            for (int bit_index = 0; bit_index < 10; bit_index++) begin
-                if (bit_index == 18 - clock_index) begin
-                    trial[bit_index] <= cmpp & ~cmpn;
-                end else if (bit_index == 17 - clock_index) begin
-                    trial[bit_index] <= 1'b1;
-                end
-            end
+            trial <= trial_next;
         end
     end
 
