@@ -41,32 +41,24 @@ X1 PLUS MINUS cdac_unit128
 X2 PLUS MINUS cdac_unit128
 .ends cdac_unit256
 
-* One bottom-plate driver. The PMOS gate can fall only once the NMOS gate is
-* low, and the NMOS gate can rise only while the PMOS gate is high, so the
-* output pair never conducts from REFP to REFN. RUN low turns both off.
-.subckt cdac_driver NODE BIT RUN REFP REFN VDD VSS wn=0.15u nlen=0.13u wp=0.15u plen=0.13u
-XMP_INV bit_n BIT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_INV bit_n BIT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+* One bottom-plate driver, a NAND for the PMOS gate and a NOR for the NMOS gate. BIT alone
+* switches both during conversion, so break before make comes from skew: the device that turns
+* an output off is wide and alone, and the pair that turns the other on is narrow, with BIT at the
+* rail so that the inner node must swing first. The skewed thresholds keep the order on slow BIT
+* edges too. RUN low turns both outputs off, and RUN_N comes from one inverter per array.
+.subckt cdac_driver NODE BIT RUN RUN_N REFP REFN VDD VSS wn=0.15u nlen=0.13u wp=0.15u plen=0.13u
 
-* PMOS gate, low for RUN, BIT and NMOS off
-XMP_PG1 pgate RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_PG2 pgate BIT VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_PG3 pgate noff VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_PG1 pgate RUN pg1 VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u  $ three in series, sized for the largest PMOS gate
-XMN_PG2 pg1 BIT pg2 VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-XMN_PG3 pg2 noff VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
+* PMOS gate, NAND of RUN and BIT
+XMP_PR pgate RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN falls only with the NOR held low by BIT or RUN_N
+XMP_PB pgate BIT VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ break, lifts the largest PMOS gate past REFP - Vtp first
+XMN_PR pgate RUN pmid VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, minimum
+XMN_PB pmid BIT VSS VSS sg13_lv_nmos w=0.15u l=0.26u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, long so the PMOS gate falls after the NOR has broken
 
-* NMOS gate, high for RUN, BIT low and PMOS off
-XMP_NG1 ngate_n RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_NG2 ngate_n bit_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_NG3 ngate_n pgate VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_NG1 ngate_n RUN ng1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_NG2 ng1 bit_n ng2 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_NG3 ng2 pgate VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_NGB ngate ngate_n VDD VDD sg13_lv_pmos w=0.45u l=0.13u ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-XMN_NGB ngate ngate_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMP_OFF noff ngate VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMN_OFF noff ngate VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u
+* NMOS gate, NOR of RUN_N and BIT
+XMP_NB nmid BIT VDD VDD sg13_lv_pmos w=0.15u l=0.26u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, long so the NMOS gate rises after the NAND has broken
+XMP_NR ngate RUN_N nmid VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, minimum
+XMN_NR ngate RUN_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN_N rises only with the NAND held high by BIT or RUN
+XMN_NB ngate BIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ break, pulls the NMOS gate under Vtn first
 
 * output pair, sized per node from the instance
 XMP_OUT NODE pgate REFP REFP sg13_lv_pmos w={wp} l={plen} ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
@@ -106,18 +98,22 @@ XMS_pb pb VG VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u
 XMS_pc pc VG VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ minimum width
 XMS_v1 v1 VG VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ minimum, v1 floats in conversion
 
+* RUN_N for the NOR gates of the drivers
+XMP_RUN run_n RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ eleven NOR inputs
+XMN_RUN run_n RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+
 * drivers, each R times its node capacitance near 1 ns; small nodes use long channels
-XD_p9 p9 bit9 RUN REFP REFN VDD VSS cdac_driver wn=1.4u nlen=0.13u wp=5u plen=0.13u
-XD_p8 p8 bit8 RUN REFP REFN VDD VSS cdac_driver wn=0.85u nlen=0.13u wp=2.8u plen=0.13u
-XD_p7 p7 bit7 RUN REFP REFN VDD VSS cdac_driver wn=0.45u nlen=0.13u wp=1.4u plen=0.13u
-XD_p6 p6 bit6 RUN REFP REFN VDD VSS cdac_driver wn=0.17u nlen=0.15u wp=0.6u plen=0.13u
-XD_p5 p5 bit5 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.35u wp=0.25u plen=0.13u
-XD_p4 p4 bit4 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.75u wp=0.15u plen=0.18u
-XD_p3 p3 bit3 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1.5u wp=0.15u plen=0.35u
-XD_p2 p2 bit2 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=3u wp=0.15u plen=0.7u
-XD_p1 p1 bit1 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=4.5u wp=0.15u plen=1.5u
-XD_pb pb bit0 RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
-XD_pc pc CBIT RUN REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
+XD_p9 p9 bit9 RUN run_n REFP REFN VDD VSS cdac_driver wn=1.4u nlen=0.13u wp=5u plen=0.13u
+XD_p8 p8 bit8 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.85u nlen=0.13u wp=2.8u plen=0.13u
+XD_p7 p7 bit7 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.45u nlen=0.13u wp=1.4u plen=0.13u
+XD_p6 p6 bit6 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.17u nlen=0.15u wp=0.6u plen=0.13u
+XD_p5 p5 bit5 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.35u wp=0.25u plen=0.13u
+XD_p4 p4 bit4 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.75u wp=0.15u plen=0.18u
+XD_p3 p3 bit3 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1.5u wp=0.15u plen=0.35u
+XD_p2 p2 bit2 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=3u wp=0.15u plen=0.7u
+XD_p1 p1 bit1 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=4.5u wp=0.15u plen=1.5u
+XD_pb pb bit0 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
+XD_pc pc CBIT RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
 
 .ends cdac_array
 
