@@ -49,7 +49,7 @@ X2 PLUS MINUS cdac_unit128
 .subckt cdac_driver NODE BIT RUN RUN_N REFP REFN VDD VSS wn=0.15u nlen=0.13u wp=0.15u plen=0.13u
 
 * PMOS gate, NAND of RUN and BIT
-XMP_PR pgate RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN falls only with the NOR held low by BIT or RUN_N
+XMP_PR pgate RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN falling turns both outputs off, no race
 XMP_PB pgate BIT VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u  $ break, lifts the largest PMOS gate past REFP - Vtp first
 XMN_PR pgate RUN pmid VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, minimum
 XMN_PB pmid BIT VSS VSS sg13_lv_nmos w=0.15u l=0.26u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, long so the PMOS gate falls after the NOR has broken
@@ -57,7 +57,7 @@ XMN_PB pmid BIT VSS VSS sg13_lv_nmos w=0.15u l=0.26u ad=0.0435p as=0.0435p pd=0.
 * NMOS gate, NOR of RUN_N and BIT
 XMP_NB nmid BIT VDD VDD sg13_lv_pmos w=0.15u l=0.26u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, long so the NMOS gate rises after the NAND has broken
 XMP_NR ngate RUN_N nmid VDD sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u  $ make, minimum
-XMN_NR ngate RUN_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN_N rises only with the NAND held high by BIT or RUN
+XMN_NR ngate RUN_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u  $ RUN_N rising turns both outputs off, no race
 XMN_NB ngate BIT VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u  $ break, pulls the NMOS gate under Vtn first
 
 * output pair, sized per node from the instance

@@ -32,7 +32,8 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 26 l 26}]
 
 source [file join [file dirname [info script]] row_cells.tcl]
 
-# Driver cells: input switch width, NMOS width and length, PMOS width and length
+# Driver cells: input switch width, NMOS width and length, PMOS width and length, and
+# at v1 the array's RUN_N inverter
 set driver_sizes {
     p9 {20 1.4 0.13 5 0.13}
     p8 {10 0.85 0.13 2.8 0.13}
@@ -44,7 +45,7 @@ set driver_sizes {
     p2 {0.16 0.15 3 0.15 0.7}
     p1 {0.15 0.15 4.5 0.15 1.5}
     pb {0.15 0.15 7 0.15 2}
-    v1 {0.15 0 0 0 0}
+    v1 {0.15 0 0 0 0 1}
 }
 dict for {node size} $driver_sizes {
     driver_cell driver_$node {*}$size

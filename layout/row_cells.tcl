@@ -202,12 +202,14 @@ proc row_cell {name elements sd_slots gate_slots spanning} {
     return $width
 }
 
-set sd_slots {VSS VDD REFP REFN VIN NODE bit_n pgate pg1 pg2 ngate_n ng1 ng2 ngate noff}
-set gate_slots {RUN VG BIT bit_n pgate ngate_n ngate noff}
+set sd_slots {VSS VDD REFP REFN VIN NODE pgate pmid ngate nmid RUN_N}
+set gate_slots {RUN VG BIT RUN_N pgate ngate}
 
-# One driver and input switch per node size
-proc driver_cell {name wsw wn nlen wp plen} {
-    global sd_slots gate_slots
+# One driver and input switch per node size. The cell with run_inverter set also holds
+# the array's RUN_N inverter, whose output needs its own lane, since row_cell gives
+# none to a spanning net.
+proc driver_cell {name wsw wn nlen wp plen {run_inverter 0}} {
+    global sd_slots gate_slots row_track_width row_lane_pitch cell_lanes
     set elements [list {ptap VSS}]
     foreach piece [pieces $wsw] {
         lappend elements [list n $piece 0.13 NODE VG VIN]
@@ -216,19 +218,30 @@ proc driver_cell {name wsw wn nlen wp plen} {
         foreach piece [pieces $wn] {
             lappend elements [list n $piece $nlen NODE ngate REFN]
         }
-        lappend elements {ptap VSS} {n 0.15 0.13 bit_n BIT VSS} \
-            {n 0.45 0.13 pgate RUN pg1} {n 0.45 0.13 pg1 BIT pg2} {n 0.45 0.13 pg2 noff VSS} \
-            {n 0.3 0.13 ngate_n RUN ng1} {n 0.3 0.13 ng1 bit_n ng2} {n 0.3 0.13 ng2 pgate VSS} \
-            {n 0.3 0.13 ngate ngate_n VSS} {n 0.15 0.13 noff ngate VSS} {ptap VSS} gap {ntap VDD} \
-            {p 0.3 0.13 bit_n BIT VDD} \
-            {p 0.3 0.13 pgate RUN VDD} {p 0.3 0.13 pgate BIT VDD} {p 0.3 0.13 pgate noff VDD} \
-            {p 0.3 0.13 ngate_n RUN VDD} {p 0.3 0.13 ngate_n bit_n VDD} {p 0.3 0.13 ngate_n pgate VDD} \
-            {p 0.45 0.13 ngate ngate_n VDD} {p 0.3 0.13 noff ngate VDD} gap {ntap REFP}
+        lappend elements {ptap VSS} \
+            {n 0.15 0.13 pgate RUN pmid} {n 0.15 0.26 pmid BIT VSS} \
+            {n 0.3 0.13 ngate RUN_N VSS} {n 0.5 0.13 ngate BIT VSS} {ptap VSS} gap {ntap VDD} \
+            {p 0.3 0.13 pgate RUN VDD} {p 1 0.13 pgate BIT VDD} \
+            {p 0.15 0.26 nmid BIT VDD} {p 0.15 0.13 ngate RUN_N nmid} gap {ntap REFP}
         foreach piece [pieces $wp] {
             lappend elements [list p $piece $plen NODE pgate REFP]
         }
         lappend elements gap
     }
+    if {$run_inverter} {
+        lappend elements {ptap VSS} {n 0.3 0.13 RUN_N RUN VSS} {ptap VSS} gap {ntap VDD} {p 0.6 0.13 RUN_N RUN VDD} gap
+    }
     lappend elements {ptap VSS}
-    return [row_cell $name $elements $sd_slots $gate_slots {VSS VDD REFP REFN VIN RUN VG}]
+    set width [row_cell $name $elements $sd_slots $gate_slots {VSS VDD REFP REFN VIN RUN VG RUN_N}]
+
+    if {$run_inverter} {
+        set x $cell_lanes($name)
+        set y_low [expr {[sd_track [lsearch $sd_slots RUN_N]] - $row_track_width / 2}]
+        set y_high [expr {[gate_track [lsearch $gate_slots RUN_N]] - $row_track_width / 2}]
+        rect metal5 [expr {$x - 0.2}] [expr {$y_low - 0.2}] [expr {$x + 0.2}] [expr {$y_high + 0.2}]
+        pad_square via4 $x $y_low 0.1
+        pad_square via4 $x $y_high 0.1
+        set cell_lanes($name) [expr {$x + $row_lane_pitch}]
+    }
+    return $width
 }
