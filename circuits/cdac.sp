@@ -102,18 +102,19 @@ XMS_v1 v1 VG VIN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u
 XMP_RUN run_n RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u  $ eleven NOR inputs
 XMN_RUN run_n RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* drivers, each R times its node capacitance near 1 ns; small nodes use long channels
+* Drivers, each R times its node capacitance near 1 ns or less. The tracks add 20 to 30 fF
+* to every node from p5 down, so the small nodes take channels of 1 um at most.
 XD_p9 p9 bit9 RUN run_n REFP REFN VDD VSS cdac_driver wn=1.4u nlen=0.13u wp=5u plen=0.13u
 XD_p8 p8 bit8 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.85u nlen=0.13u wp=2.8u plen=0.13u
 XD_p7 p7 bit7 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.45u nlen=0.13u wp=1.4u plen=0.13u
 XD_p6 p6 bit6 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.17u nlen=0.15u wp=0.6u plen=0.13u
-XD_p5 p5 bit5 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.35u wp=0.25u plen=0.13u
-XD_p4 p4 bit4 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.75u wp=0.15u plen=0.18u
-XD_p3 p3 bit3 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1.5u wp=0.15u plen=0.35u
-XD_p2 p2 bit2 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=3u wp=0.15u plen=0.7u
-XD_p1 p1 bit1 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=4.5u wp=0.15u plen=1.5u
-XD_pb pb bit0 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
-XD_pc pc CBIT RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=7u wp=0.15u plen=2u
+XD_p5 p5 bit5 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.35u wp=0.5u plen=0.13u
+XD_p4 p4 bit4 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.5u wp=0.25u plen=0.13u
+XD_p3 p3 bit3 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=0.75u wp=0.15u plen=0.15u
+XD_p2 p2 bit2 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1u wp=0.15u plen=0.25u
+XD_p1 p1 bit1 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1u wp=0.15u plen=0.25u
+XD_pb pb bit0 RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1u wp=0.15u plen=0.25u
+XD_pc pc CBIT RUN run_n REFP REFN VDD VSS cdac_driver wn=0.15u nlen=1u wp=0.15u plen=0.25u
 
 .ends cdac_array
 
