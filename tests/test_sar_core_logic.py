@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic" / "sar_core_tb.sv"
 
-# Last revision with the all-flop sar_core, the reference for every later one
-REFERENCE_REVISION = "6398903"
+# The all-flop sar_core, the reference for every later one
+REFERENCE = ROOT / "tests" / "cases" / "sar_core_all_flops.sv"
 
 
 def kit_models():
@@ -18,8 +18,7 @@ def kit_models():
 
 
 def write_reference(folder):
-    source = subprocess.run(["git", "show", f"{REFERENCE_REVISION}:rtl/sar_core.sv"], cwd=ROOT,
-                            check=True, capture_output=True, text=True).stdout
+    source = REFERENCE.read_text()
     renamed, count = re.subn(r"^module sar_core\b", "module sar_core_reference", source,
                              flags=re.MULTILINE)
     assert count == 1
