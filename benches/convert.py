@@ -25,10 +25,11 @@ FRAME_CLOCKS = 20
 STROBE_MARGIN = 5e-9
 WAKE_LIMIT_LSB = 3
 
-# Simulator settings of every convert run, chosen by the sweep in runs/. At trtol = 20 the
-# comparator latch flipped inside one step on small residues and Newton failed there
-# (doc/failures.rst), so trtol stays at 14.
-OPTIONS = "method=gear reltol=3e-4 trtol=14 abstol=1e-10 rshunt=1e10 klu"
+# Simulator settings of every convert run, chosen on the stop families and the sweep in runs/.
+# Regenerative flips of the comparator latch and of the core's flops at power-up move charges
+# under a few fC, so chgtol = 1e-15 keeps the truncation check on them. Without it such a flip
+# could fall inside one step, where Newton failed (doc/failures.rst).
+OPTIONS = "method=gear reltol=1e-3 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e10 klu"
 MAX_STEP = 2e-9
 
 DECK = """\

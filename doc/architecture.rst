@@ -42,6 +42,16 @@ voltage is
    V_{top,P} - V_{top,N} = (\mathrm{code} - 512)\,\frac{V_{ref}}{512} - v_{in}
 
 so one LSB is Vref / 512 = 1.953 mV differential and full scale is 2.0 V peak-to-peak.
+
+Each bottom plate is driven by an inverter-based switch: an output PMOS to REFP whose gate
+comes from a NAND of RUN and the bit, and an output NMOS to REFN whose gate comes from a NOR of
+RUN_N and the bit, with one RUN_N inverter for each array. The two outputs break before they
+make through skew alone. The gate device that turns an output off is wide and alone, and the
+pair that turns the other output on is two narrow devices in series with the bit at the rail,
+so the on side waits for its inner node. The charge that goes straight from REFP to REFN is
+under 0.4 % of a node's own switched charge at slow and fast (schematic driver, measured
+through 0 V sources in the output devices' source leads). The nodes from p5 down carry 20 to
+30 fF of track on the extracted cdac, so their output channels are at most 1 um long.
 The comparator's positive input is TOPN, so CMPP high means that the input is above the trial
 level and the trial bit is kept.
 
@@ -140,6 +150,15 @@ loaded at the falling edge of clock 7 rather than at the rising edge of clock 8.
 nothing on the array, because the drivers stay off until RUN rises. CMP_CLK is GCLK ANDed with
 an enable that only moves on the falling edge, so it cannot glitch.
 
+Only the counter and the handful of control flops see every clock edge. The trial register is
+written at eleven falling edges of a frame (clocks 7 and 9 to 18), so its flops are clocked
+through one latch-based clock gate (sg13g2_lgcp_1) whose enable settles within 2 ns of the
+rising edge before. The bit under test is the lowest set bit of the trial register. DATA is held
+in latches that are open while DONE is high. Each simulated edge then moves about 43 % fewer
+clock pins, and sar_core has 1,292 MOSFETs instead of 1,562. The kit's Liberty marks
+sg13g2_lgcp_1 dont_use, which only keeps the tools from inserting it, so it is placed in the
+RTL by name and the flow must keep it.
+
 Wake and sleep
 --------------
 
@@ -230,7 +249,7 @@ Metal4     each column's exit down to its track
 Metal3     one track a node under each array, and the VSS shield under the top-plate routes
 =========  ==========================================================================
 
-Under the arrays sit two transistor rows: the driver of every node (input switch, break-before-make
+Under the arrays sit two transistor rows: the driver of every node (input switch, NAND and NOR
 gates and output pair, with each output PMOS in its own REFP well) for the P array on the left and
 the N array on the right, and the two top-plate switches between them. The top plates come
 down between the arrays on TopMetal1 over a Metal3 VSS shield to the switches. The 20 pF of
@@ -242,14 +261,11 @@ pitches below the array's centre. A linear gradient of the unit capacitance ther
 these small groups, and centring them needs the top-plate bus moved off the bottom row. This
 stays listed in ``signoff/pending``.
 
-signoff/cdac.toml is meant to judge the drawn cdac alone: the kit's DRC, LVS against
-circuits/cdac.sp, capacitance-only extraction, and two rows of our own on the extracted
-netlist at every corner, the MSB step residue 23.5 ns after the drivers switch and the
-transfer at codes 512, 511, 134 and 135. LVS refuses the estimated wire loads of the
-schematic, and the convert runs need either those loads or the extracted netlist. With the
-extracted netlist some convert runs still stop (doc/failures.rst), so in this revision the
-schematic keeps its wire loads, every simulation uses it, and signoff/cdac.toml has no layout
-key. The kit's DRC deck misses wide lines that are too close together, so layout/checks.py
+signoff/cdac.toml judges the drawn cdac alone: the kit's DRC, LVS against circuits/cdac.sp,
+capacitance-only extraction, and two rows of our own on the extracted netlist at every corner,
+the MSB step residue 23.5 ns after the drivers switch and the transfer at codes 512, 511, 134
+and 135. Its layout fault moves one p9 unit to p8 and must fail the transfer row. Every bench
+that lists the cdac, the convert runs included, simulates the extracted netlist. The kit's DRC deck misses wide lines that are too close together, so layout/checks.py
 measures the wide-metal spacing and the substrate-tie distance (LU.b) on the drawing
 (``make layout-check``, which CI runs).
 
@@ -257,7 +273,8 @@ Simulating the whole macro
 --------------------------
 
 The convert bench runs the whole macro on transistors, the logic included, with Gear
-integration, reltol = 3e-4, trtol = 14, abstol = 1e-10, the KLU solver, a maximum step of 2 ns
+integration, reltol = 1e-3, trtol = 14, abstol = 1e-10, chgtol = 1e-15, the KLU solver, a
+maximum step of 2 ns
 and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating
 point, where every array node floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
 more than 1.2 V), which we count against the power budget rather than subtract. The sleep bench
@@ -266,7 +283,13 @@ keeps 1 Tohm, since its figure is a current of about 1 uA.
 CLK and EN reach the macro from 300 ohm drivers over 1 pF of line, so their edges are
 exponential with a 0.3 ns time constant. One Newton failure ends a run of this kit in ngspice
 (doc/failures.rst), and with linear ramps the clock gate and everything behind it switched
-inside one long step. The typical runs convert twice, since active power is taken over the
+inside one long step. A regenerative flip (the comparator latch at a small residue, the
+core's flops while its rail comes up) moves charges of a few fC, which the default chgtol of
+10 fC leaves under a fixed truncation floor, so such a flip could fall inside one step and
+Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 1e-3 pays
+for the extra steps. The setting was chosen on families of short perturbed runs around every
+recorded stop and confirmed on every convert run against the tighter reltol = 3e-4
+(``make families``, ``make sweep``, ``make sweep-compare``, results in runs/). The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.
 

@@ -23,6 +23,19 @@ Operating point of the whole macro
    point). The benches set ``rshunt=1e12``, which adds 1 Tohm from every node to ground,
    about 1 pA at the supply and far below any current the benches measure.
 
+A clock gate for each trial bit saved no CPU
+   The first gated sar_core put one sg13g2_lgcp_1 in front of each trial flop. Each gate
+   latches its enable at every clock edge, so the ten gates switched as many devices as the
+   ten flops they relieved, and convert_lsb at typical took 226 s against 229 s (schematic
+   logic, extracted cdac, one run each on a loaded machine). One gate now clocks the whole
+   trial register at its eleven write edges, and the next trial value comes from the lowest
+   set bit of the register, for 197 s.
+
+Trial bits in latches raced the comparator
+   Holding the trial bits in latches open while GCLK was low closed them at the same rising
+   edge that fires the comparator, so a captured decision could race the comparator's next
+   answer. The trial register stays in falling-edge flops behind the clock gate.
+
 sample_boot
 -----------
 
@@ -82,6 +95,17 @@ Unmatched node time constants
 Operating point of vcm_wake at -40 C
    Every array node floats while VG and RUN are low, and the operating point failed. The
    bench sets ``rshunt=1e12``.
+
+Slow small nodes on the extracted cdac
+   On the extracted cdac dac_tau read 6.15 ns at slow and 8.19 ns at fast against 3.1 ns. The
+   row was first judged on the extracted netlist when the cdac's layout key went in, and no
+   whole CI had run since. The tracks add 20 to 30 fF to every node from p5 down, where
+   the capacitor itself is a few units of 6.3 fF, and the drivers' long output channels (up to
+   7 um for pb and pc) had been sized for the capacitor alone. The NMOS channels are now at
+   most 1 um long (0.75 um at p3, 0.5 um at p4) and the PMOS at most 0.25 um, with p5's PMOS
+   widened to 0.5 um and p4's to 0.25 um. dac_tau reads 1.50 ns at slow and 1.34 ns at fast
+   and msb_settling 0.036 LSB at fast (extracted, cdac_settle), and the slow convert run at
+   vin = 0.10645 V reads 566 where it read 567.
 
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
