@@ -216,3 +216,108 @@ it was reviewed again by a reviewer who had not worked on it.
      - The lock check of signoff/cdac.toml, which CI runs. The configuration has the layout
        key, so DRC, LVS, msb_residue and transfer (codes 512, 511, 134 and 135) are judged on
        the drawn and extracted cdac.
+
+Review of the drawn cdac and the option sweep, and of the repair plan
+---------------------------------------------------------------------
+
+The revision that drew the whole cdac was reviewed as netlists, layout and waveforms, with six
+convert runs repeated and five candidate settings run on the extracted cdac (V1 to V6). A
+reviewer who had not worked on it then checked the repair plan against its budgets (W1 to W5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A run stops wherever a latch or flop flips inside one time step. Charges under the
+       default chgtol of 10 fC all get the same truncation floor, so the comparator latch at
+       the LSB decision and the core's flops at power-up can flip inside one step, where
+       Newton fails. The slow run at vin = -0.94824 V stopped at 15.62 ns on the extracted
+       cdac.
+     - Blocks the drawn cdac in every run and every repair
+     - chgtol = 1e-15 at reltol = 1e-3 in every convert run, chosen on the stop families and
+       confirmed on all 32 convert runs against the tighter reltol = 3e-4, with the settings
+       check at half of every tolerance and of the maximum step.
+     - ``make families`` (runs/families.txt, and runs/families_rppd_tail.txt for the
+       netlist before the lean driver), ``make sweep`` and ``make sweep-compare``
+       (runs/sweep_chgtol_loose.txt, runs/sweep_chgtol.txt, runs/sweep_compare.txt),
+       ``make settings-check`` (runs/settings_check.txt), and every convert run in CI.
+   * - V2
+     - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
+       a residue error proportional to the input that the last decisions cancel at typical
+       only.
+     - Blocks model_agreement at fast
+     - Not built yet. The path is to be found and mended at its cause, with a row on the
+       residue error itself (W4).
+     - Not built yet.
+   * - V3
+     - The bootstrap pulls its own input 0.4 V down at the end of every track (fast, vin =
+       0.95 V), a 0.4 mA kick into the source every microsecond.
+     - Disturbs the source, forward-biases the input junctions at 125 C
+     - Not built yet. VIN is to be broken from boot_bottom before it is discharged.
+     - Not built yet, to be a row on the input dip in the sample_boot bench.
+   * - V4
+     - A frame cost about 235 s of CPU, spent at every clock edge in the logic and the
+       drivers, so CI did not fit a 2-core machine.
+     - Blocks CI on a small machine
+     - The trial register is clocked through one gate at its eleven write edges and DATA is
+       held in latches (sar_core 1,292 MOSFETs instead of 1,562), and the bottom-plate driver
+       is a NAND and a NOR with skewed sizes (10 devices instead of 21). convert_lsb at
+       typical fell from 223 to 177 s in one-run measurements.
+     - ``make benchmark`` and CI held to 2 cores, both recorded in the README. The Icarus
+       bench tests/logic/sar_core_tb.sv compares the gated sar_core with the all-flop one at
+       every half clock (``make test``).
+   * - V5
+     - The 22 driver and switch cells stand in one row 1.15 mm long, so the bottom-plate
+       tracks run up to half a millimetre.
+     - Costs area and wiring
+     - The leaner driver shortened the row (cdac area 112,195 um2 from 172,500 um2). Folding
+       the drivers beside each array is not built yet.
+     - The area and wiring figures of signoff/cdac.toml.
+   * - V6
+     - Without PYTHON_EXE the layout tests and ``make layout-check`` failed.
+     - A newcomer's make test fails
+     - Both fall back to python3, for which requirements.txt pins klayout.
+     - ``make test`` without PYTHON_EXE.
+   * - W1
+     - chgtol = 1e-15 with reltol = 1e-3 is looser than today's setting for every charge
+       above 3 fC and for every current, so passing a few cases proves little.
+     - Lets the stops come back with the next netlist
+     - The setting was chosen on the families, and its codes are compared with the tight
+       reference (chgtol = 1e-15 at reltol = 3e-4) run by run over the whole sweep.
+     - ``make sweep-compare`` (runs/sweep_compare.txt) and ``make settings-check``.
+   * - W2
+     - The CPU target did not fit the 2-core limit once the model's runs are added, and load
+       alone moves the figure by 15 %.
+     - Blocks landing on a small machine
+     - The target is the whole CI held to 2 cores within 100 minutes, about 150 s of CPU a
+       frame as CI measures it.
+     - CI on a clean clone held to 2 cores, recorded in the README with the CPU of every
+       convert run. Where it is missed, ``convert_cpu`` stays in ``signoff/pending``.
+   * - W3
+     - With the gain repair after the model, the model cannot agree at fast, and the sweep
+       runs twice.
+     - Blocks model_agreement, costs a sweep
+     - The gain and input-kick repair comes straight after the robust runs, before the model,
+       logic and datasheet.
+     - The order of the open work.
+   * - W4
+     - A code row at slow and fast passes with the gain error still there, since the slow
+       codes are already within 1 LSB.
+     - Hides the fault
+     - A row on the residue error itself (the fitted error before the first two CMP_CLK
+       edges at vin = +0.95 and -0.95 V, at most 0.25 LSB at every corner).
+     - Not built yet, with V2.
+   * - W5
+     - One stop case stops reproducing after the first netlist change.
+     - Hides the stops
+     - Each recorded stop is a family of short runs (three maximum steps by three EN phases,
+       with finer EN phases beyond the first nine members) that must stop at least once under
+       today's setting and never under the chosen one. ``make families`` reports a family
+       that no longer stops under today's setting and exits with an error.
+     - ``make families``, recorded for each netlist in runs/.

@@ -107,6 +107,36 @@ Slow small nodes on the extracted cdac
    and msb_settling 0.036 LSB at fast (extracted, cdac_settle), and the slow convert run at
    vin = 0.10645 V reads 566 where it read 567.
 
+Code 566 read as 567 with the extracted cdac
+   With the drawn cdac extracted, the convert run at vin = 0.10645 V (the middle of code 566)
+   read 567 at the slow corner and in the first typical frame, and the transfer row read
+   0.151 LSB at code 134 against 0.023 LSB on the schematic. Two parasitics were found.
+
+   The first is the tracks on the small nodes, which slowed their settling (entry above).
+   With the shorter driver channels the slow run reads 566 again.
+
+   The second is static. Magic gives each unit about 0.43 fF between its top-plate strip and
+   its own bottom plate, and part of that is fringe from the TopMetal1 strips of the
+   neighbouring columns. A column beside a dummy, the ring or a B or C column misses that
+   part, so against the p9 rate per unit p5 was 0.90 fF low and p6 0.48 fF low, while p8 and
+   p7 were 0.52 and 0.26 fF high, because the outer p9 columns face the ring. A copy of the
+   transfer bench with codes 566 and 567 read -0.166 and -0.231 LSB on the extracted netlist
+   (typical), and +0.117 and -0.029 LSB with those couplings made proportional in the same
+   netlist. The bridge node v1 also carries 1.6 fF too much to the top plate, mostly
+   TopMetal1 sidewall to the B and C strips, and its Metal3 track couples 4.6 fF to pb and
+   4.2 fF to pc. The transfer bench now reads codes 566 and 567 as its own row
+   (``transfer_566`` in signoff/cdac.toml).
+
+   Drawing every top-plate strip as wide as the unit's own TopMetal1 (1.64 um) and widening
+   it by 0.6 um only on a side that faces a dummy or the ring brought every node within
+   0.12 fF of its unit count, codes 566 and 567 to -0.001 and -0.074 LSB at slow and the
+   transfer row to 0.096 to 0.105 LSB. But p5's deficit had been cancelling the bridge error
+   near mid-scale, so with even strips the v1 error showed: convert_lsb at typical read 513
+   for vin = +0.0009766 V (extracted, with the lean driver and gated logic). That drawing is
+   not in this revision. The strips wait until the v1 column's sidewall to the B and C strips
+   and its track beside pb and pc are mended with them, and the row stays listed in
+   ``signoff/pending`` with its figure.
+
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
    near 4 GHz with a Q of about 4 whenever FAST fell, the top plates were released or RUN
