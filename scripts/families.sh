@@ -8,12 +8,12 @@ mkdir -p build/families
 
 # name, corner, level, end of run, members, experiment patch or -
 families="
-powerup_slow slow -0.94824 25e-9 9 -
+powerup_slow slow -0.94824 25e-9 27 -
 rppd_slow slow 0.52832 566e-9 9 -
-tail_lsb_high typical 0.52832 1015e-9 3 -
-tail_lsb_low typical 0.10645 1965e-9 3 -
-header_gate_high typical 0.31738 1015e-9 3 header_gate_resistor
-header_gate_low typical -0.0009766 2015e-9 3 header_gate_resistor
+tail_lsb_high typical 0.52832 1015e-9 6 -
+tail_lsb_low typical 0.10645 1965e-9 6 -
+header_gate_high typical 0.31738 1015e-9 6 header_gate_resistor
+header_gate_low typical -0.0009766 2015e-9 6 header_gate_resistor
 "
 
 # Three members at once a family, and as many families at once as the jobs allow
