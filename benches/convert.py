@@ -29,7 +29,7 @@ WAKE_LIMIT_LSB = 3
 # Regenerative flips of the comparator latch and of the core's flops at power-up move charges
 # under a few fC, so chgtol = 1e-15 keeps the truncation check on them. Without it such a flip
 # could fall inside one step, where Newton failed (doc/failures.rst).
-OPTIONS = "method=gear reltol=1e-3 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e10 klu"
+OPTIONS = "method=gear reltol=5e-4 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e10 klu"
 MAX_STEP = 2e-9
 
 DECK = """\

@@ -46,9 +46,10 @@ for patch in $(echo "$families" | awk 'NF && $6 != "-" {print $6}' | sort -u); d
     copy_with "$patch"
 done
 
-# Every family under every setting, longest first
+# Every family under every setting, longest first; FAMILY_RUN may name the settings to run
+# again, and the report still covers every setting
 echo "$families" | awk 'NF' | sort -k4 -g -r | while read -r line; do
-    for setting in "$@"; do
+    for setting in ${FAMILY_RUN:-$@}; do
         echo "$line $setting"
     done
 done | xargs -P "$pair_jobs" -I{} bash "$0" "$jobs" --pair {}

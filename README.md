@@ -106,11 +106,13 @@ make test                                                   # unit tests and the
 layout checks of the drawn cdac (`make layout-check`, which draws it first with `make layout`)
 and both configurations, signoff/cdac.toml and signoff/sar_adc.toml, each ending in its own
 verdict line. Runs that are too long for CI are make targets whose output is kept in `runs/`:
-`make sleep-no-header`, `make step`, `make convert-en-late`, `make sweep` (every convert run
-for each candidate simulator setting), `make settings-check` (the chosen setting against half
-its reltol and maximum step), `make benchmark` (CPU of one convert run at each corner) and
-`make crossings` (the block benches at the crossings of the corner ranges). `make layout-png`
-draws doc/cdac_layout.png from the GDS.
+`make sleep-no-header`, `make step`, `make convert-en-late`, `make families` (short runs
+around every recorded simulator stop, under today's and the chosen setting), `make sweep`
+(every convert run for each candidate simulator setting), `make sweep-compare` (the chosen
+setting's codes against the tight reference's, run by run), `make settings-check` (the chosen
+setting against half of every tolerance and of the maximum step), `make benchmark` (CPU of one
+convert run at each corner) and `make crossings` (the block benches at the crossings of the
+corner ranges). `make layout-png` draws doc/cdac_layout.png from the GDS.
 
 ## Layout of the repository
 
@@ -118,11 +120,11 @@ draws doc/cdac_layout.png from the GDS.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level sar_adc |
 | rtl/ | sar_wake and sar_core in SystemVerilog |
-| scripts/ | synthesis script, the SPICE writer for the stdcell netlists, the experiment runner |
+| scripts/ | synthesis script, the SPICE writer for the stdcell netlists, the experiment, sweep and stop-family runners |
 | benches/ | ngspice decks and the convert command bench |
 | ratio_sar/ | measurement code (codes, edges, power) used by the benches |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | unit tests of the measurement code, planted faults and experiment patches |
+| tests/ | unit tests of the measurement code, the logic bench, planted faults, experiment patches and test inputs |
 | doc/ | architecture, design review, design failures |
 | layout/ | the Magic script that draws the cdac, and the own KLayout checks |
 | runs/ | recorded runs outside CI |
