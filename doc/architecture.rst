@@ -273,7 +273,7 @@ Simulating the whole macro
 --------------------------
 
 The convert bench runs the whole macro on transistors, the logic included, with Gear
-integration, reltol = 1e-3, trtol = 14, abstol = 1e-10, chgtol = 1e-15, the KLU solver, a
+integration, reltol = 5e-4, trtol = 14, abstol = 1e-10, chgtol = 1e-15, the KLU solver, a
 maximum step of 2 ns
 and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating
 point, where every array node floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
@@ -286,10 +286,11 @@ exponential with a 0.3 ns time constant. One Newton failure ends a run of this k
 inside one long step. A regenerative flip (the comparator latch at a small residue, the
 core's flops while its rail comes up) moves charges of a few fC, which the default chgtol of
 10 fC leaves under a fixed truncation floor, so such a flip could fall inside one step and
-Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 1e-3 pays
-for the extra steps. The setting was chosen on families of short perturbed runs around every
-recorded stop and confirmed on every convert run against the tighter reltol = 3e-4
-(``make families``, ``make sweep``, ``make sweep-compare``, results in runs/). The typical runs convert twice, since active power is taken over the
+Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 5e-4
+pays for part of the extra steps. The setting was chosen on families of short perturbed runs
+around every recorded stop and confirmed on every convert run against the tighter
+reltol = 3e-4 (``make families``, ``make sweep``, ``make sweep-compare``, results in runs/).
+At reltol = 1e-3 one member of a family stopped. The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.
 

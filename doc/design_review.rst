@@ -240,9 +240,11 @@ reviewer who had not worked on it then checked the repair plan against its budge
        Newton fails. The slow run at vin = -0.94824 V stopped at 15.62 ns on the extracted
        cdac.
      - Blocks the drawn cdac in every run and every repair
-     - chgtol = 1e-15 at reltol = 1e-3 in every convert run, chosen on the stop families and
+     - chgtol = 1e-15 at reltol = 5e-4 in every convert run, chosen on the stop families and
        confirmed on all 32 convert runs against the tighter reltol = 3e-4, with the settings
-       check at half of every tolerance and of the maximum step.
+       check at half of every tolerance and of the maximum step. At reltol = 1e-3 one member
+       of the header gate family stopped at 1961.57 ns (node refp_l), and reltol = 5e-4 took
+       the same member through at 1.2 times its CPU.
      - ``make families`` (runs/families.txt, and runs/families_rppd_tail.txt for the
        netlist before the lean driver), ``make sweep`` and ``make sweep-compare``
        (runs/sweep_chgtol_loose.txt, runs/sweep_chgtol.txt, runs/sweep_compare.txt),
@@ -288,8 +290,10 @@ reviewer who had not worked on it then checked the repair plan against its budge
      - chgtol = 1e-15 with reltol = 1e-3 is looser than today's setting for every charge
        above 3 fC and for every current, so passing a few cases proves little.
      - Lets the stops come back with the next netlist
-     - The setting was chosen on the families, and its codes are compared with the tight
-       reference (chgtol = 1e-15 at reltol = 3e-4) run by run over the whole sweep.
+     - The setting was chosen on the families, where reltol = 1e-3 failed one member, and the
+       chosen reltol = 5e-4 is still looser than today's for charges above 6 fC and for
+       currents, so its codes are compared with the tight reference (chgtol = 1e-15 at
+       reltol = 3e-4) run by run over the whole sweep.
      - ``make sweep-compare`` (runs/sweep_compare.txt) and ``make settings-check``.
    * - W2
      - The CPU target did not fit the 2-core limit once the model's runs are added, and load

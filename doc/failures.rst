@@ -274,7 +274,9 @@ REFP current of the divider at the fast corner
    the slow corner and vin = 0.52832 V stopped at 563 ns, during the wake, with "timestep too
    small" at refp_l, the bond-wire node of REFP. The changed netlist moved the step sequence,
    as review U3 warns, and there was no time left to sweep it, so the divider went back to
-   rhigh and the rppd divider waits for a sweep of its own.
+   rhigh and the rppd divider waited for a sweep of its own. With chgtol = 1e-15 in the
+   convert runs its stop family goes through, and the rppd divider is in the design (12.9,
+   11.8 and 14.0 uA at typical, slow and fast, schematic, vcm_wake bench).
 
 Transfer checked away from the input
    Codes 512 and 511 applied after sampling vin = 0.10645 V read 0.88 LSB off in the
@@ -323,3 +325,8 @@ Narrower latch tail stopped two convert runs
    after the CLK edge that fires the LSB decision. A 1015 ns run of the first case stops with
    the 0.5 um tail and runs through with the 1 um tail, at the same CPU time. The tail stays at
    1 um, and the comparator's share of the budget is still listed in ``signoff/pending``.
+
+   The stops came from the simulator setting rather than the circuit (V1 in
+   doc/design_review.rst). With chgtol = 1e-15 the 1015 ns run's family goes through in every
+   member, so the tail is 0.5 um again, for 4.91 uW and an offset sigma of 1.61 mV over 30
+   samples at typical (schematic, comparator bench).
