@@ -131,11 +131,17 @@ Code 566 read as 567 with the extracted cdac
    it by 0.6 um only on a side that faces a dummy or the ring brought every node within
    0.12 fF of its unit count, codes 566 and 567 to -0.001 and -0.074 LSB at slow and the
    transfer row to 0.096 to 0.105 LSB. But p5's deficit had been cancelling the bridge error
-   near mid-scale, so with even strips the v1 error showed: convert_lsb at typical read 513
-   for vin = +0.0009766 V (extracted, with the lean driver and gated logic). That drawing is
-   not in this revision. The strips wait until the v1 column's sidewall to the B and C strips
-   and its track beside pb and pc are mended with them, and the row stays listed in
-   ``signoff/pending`` with its figure.
+   near mid-scale, so with even strips alone the v1 error showed: convert_lsb at typical read
+   513 for vin = +0.0009766 V (extracted, with the lean driver and gated logic).
+
+   The v1 coupling was mended with the strips. The v1 track is now the first of the channel,
+   away from the pb and pc tracks, a Metal3 and Metal4 v1 plate lies under the B and C drops
+   so that they face v1 rather than the top plate, the B and C strips get no widening, and the
+   driver row is reordered, with a filler gap after the pb and pc drivers. On the
+   extracted netlist the transfer row reads 0.082 LSB at typical and 0.074 to 0.095 LSB at
+   slow and fast, transfer_566 0.054 LSB at typical and 0.043 to 0.069 LSB at slow and fast
+   (cdac_transfer), and convert_lsb reads codes 512 and 511 at +0.0009766 and -0.0009766 V
+   (typical, one-frame runs of the convert_lsb bench).
 
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
