@@ -195,10 +195,11 @@ it was reviewed again by a reviewer who had not worked on it.
      - Blocks the convert rows at a later landing
      - The sweep and the benchmark are run again after each netlist that the convert runs
        simulate is replaced (the extracted cdac, the flow's netlist). With the extracted cdac
-       five attempts each left one or more runs stopped, at the LSB decision or at the core's
-       power-up (doc/failures.rst), so the convert runs keep the schematic cdac for now.
-     - ``make sweep`` on the extracted cdac, not yet through. The flow's netlist is not built
-       yet.
+       five attempts at the old setting each left one or more runs stopped, at the LSB
+       decision or at the core's power-up (doc/failures.rst). With chgtol = 1e-15 (V1) every
+       convert, convert_lsb and cdac bench simulates the extracted cdac.
+     - ``make families`` and ``make sweep`` on the extracted cdac, recorded in runs/, and every
+       convert run in CI. The flow's netlist is not built yet.
    * - U4
      - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
        unit on D8 barely moves the MSB residue.
@@ -207,15 +208,15 @@ it was reviewed again by a reviewer who had not worked on it.
        255 units and p8 has 129. The circuit fault that moves a model figure will be planted
        in a block whose schematic feeds the model.
      - The fault ``cdac_p9_unit_on_p8`` of signoff/cdac.toml, a patch applied to a copy and
-       caught by the transfer row on the extracted cdac at 0.92 to 0.94 LSB against 0.2 LSB.
+       caught by the transfer row on the extracted cdac at 1.03 to 1.04 LSB against 0.2 LSB.
        The model's fault is pending with the model.
    * - U5
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
      - Blocks a row and CI
      - The lock holds signoff/cdac.limits.toml of kind analog, copied into the project.
      - The lock check of signoff/cdac.toml, which CI runs. The configuration has the layout
-       key, so DRC, LVS, msb_residue and transfer (codes 512, 511, 134 and 135) are judged on
-       the drawn and extracted cdac.
+       key, so DRC, LVS, msb_residue, transfer (codes 512, 511, 134 and 135) and transfer_566
+       (codes 566 and 567) are judged on the drawn and extracted cdac.
 
 Review of the drawn cdac and the option sweep, and of the repair plan
 ---------------------------------------------------------------------
@@ -247,7 +248,7 @@ reviewer who had not worked on it then checked the repair plan against its budge
        the same member through at 1.2 times its CPU.
      - ``make families`` (runs/families.txt, and runs/families_rppd_tail.txt for the
        netlist before the lean driver), ``make sweep`` and ``make sweep-compare``
-       (runs/sweep_chgtol_loose.txt, runs/sweep_chgtol.txt, runs/sweep_compare.txt),
+       (runs/sweep_chgtol_mid.txt, runs/sweep_chgtol.txt, runs/sweep_compare.txt),
        ``make settings-check`` (runs/settings_check.txt), and every convert run in CI.
    * - V2
      - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
