@@ -231,6 +231,41 @@ CPU time of a convert run
    chgtol = 1e-16 twice as many, so trtol was brought back to 14, where the same three
    levels go through.
 
+   Two circuit changes followed. The bottom-plate driver became a NAND and a NOR gate
+   (10 devices instead of 21), and one clock gate now clocks the whole trial register while
+   DATA sits in latches (sar_core 1,292 MOSFETs instead of 1,562). convert_lsb at typical
+   fell from 223 to 177 s in one-run measurements. With chgtol = 1e-15 at reltol = 5e-4,
+   which every convert run now needs (next entry), a frame costs about 265 s of CPU in CI
+   held to 2 cores, against the 150 s that a 2-core CI of 100 minutes needs.
+
+   We profiled one frame at typical (vin = 0.10645 V, the convert_lsb deck rerun by hand
+   with ngspice's statistics and an iteration probe, not kept in runs/). It took 259 s,
+   4,797 accepted and 1,654 rejected time points and 23,541 iterations, and 90 % of the
+   time went to device evaluation. The deck holds 1,905 MOSFETs.
+
+   ==============================  ========
+   Block                           MOSFETs
+   ==============================  ========
+   sar_core                        1,292
+   sar_wake                        214
+   cdac (extracted)                258
+   sample_boot (two)               56
+   core_power                      40
+   comparator                      26
+   vcm_gen                         19
+   ==============================  ========
+
+   The logic alone, under the same CLK and EN, takes 81 % of the iterations of the whole
+   run. 80 % of the CPU falls within 2 ns after a CLK edge, where the clock path (the wake
+   gate, the clock buffer, the five flops of sar_wake, the ten flops of sar_core that see
+   every edge and the clock gate) moves in steps of 15 to 25 ps. The trial register and the DATA latches (520 MOSFETs) switch at 11
+   and 2 of the 40 edges but are evaluated at every iteration. The counter's next state
+   ripples after each rising edge (117 iterations between 0.9 and 1.6 ns against 32 after a
+   falling edge). The next levers are therefore fewer instances in the logic and a counter
+   whose next state settles inside the clock window. trtol = 20 with chgtol = 1e-15 took
+   14 % fewer iterations on the same frame, with the same code, and needs the families and
+   a sweep before it can be used.
+
 Convert runs with the extracted cdac
    The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
    with that netlist in the convert runs the sweep of all 32 runs has not yet gone through.
