@@ -245,18 +245,9 @@ Layer      Carries
 TopMetal1  top plates, one strip a column, joined over the bottom row
 TopMetal2  the top-plate bus across B and C, and the top plates over the rings
 Metal5     bottom plates, and the dummy ring to VSS
-Metal4     each column's exit down to its track, and the v1 plate under the B and C drops
-Metal3     one track a node under each array (v1 first, away from pb and pc), the v1 plate,
-           and the VSS shield under the top-plate routes
+Metal4     each column's exit down to its track
+Metal3     one track a node under each array, and the VSS shield under the top-plate routes
 =========  ==========================================================================
-
-Each unit's top plate also takes fringe from the TopMetal1 strips of the columns beside it,
-and a dummy or the ring gives none. Every top-plate strip is therefore drawn as wide as the
-unit's own TopMetal1 (1.64 um) and widened by 0.6 um on a side that faces a dummy or the
-ring, so that each node keeps its unit count in the extracted netlist; the B and C strips,
-which sit on v1, get no widening. The v1 track lies first in the channel, apart from the pb
-and pc tracks, and a Metal3 and Metal4 v1 plate under the B and C drops keeps them facing v1
-rather than the top plate (doc/failures.rst, "Code 566 read as 567 with the extracted cdac").
 
 Under the arrays sit two transistor rows: the driver of every node (input switch, NAND and NOR
 gates and output pair, with each output PMOS in its own REFP well) for the P array on the left and

@@ -208,7 +208,7 @@ it was reviewed again by a reviewer who had not worked on it.
        255 units and p8 has 129. The circuit fault that moves a model figure will be planted
        in a block whose schematic feeds the model.
      - The fault ``cdac_p9_unit_on_p8`` of signoff/cdac.toml, a patch applied to a copy and
-       caught by the transfer row on the extracted cdac at 1.03 to 1.04 LSB against 0.2 LSB.
+       caught by the transfer row on the extracted cdac at 0.90 to 0.91 LSB against 0.2 LSB.
        The model's fault is pending with the model.
    * - U5
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.

@@ -134,14 +134,21 @@ Code 566 read as 567 with the extracted cdac
    near mid-scale, so with even strips alone the v1 error showed: convert_lsb at typical read
    513 for vin = +0.0009766 V (extracted, with the lean driver and gated logic).
 
-   The v1 coupling was mended with the strips. The v1 track is now the first of the channel,
-   away from the pb and pc tracks, a Metal3 and Metal4 v1 plate lies under the B and C drops
-   so that they face v1 rather than the top plate, the B and C strips get no widening, and the
-   driver row is reordered, with a filler gap after the pb and pc drivers. On the
-   extracted netlist the transfer row reads 0.082 LSB at typical and 0.074 to 0.095 LSB at
+   We then mended the v1 coupling with the strips. The v1 track went first in the channel,
+   away from the pb and pc tracks, a Metal3 and Metal4 v1 plate went under the B and C drops
+   so that they face v1 rather than the top plate, the B and C strips got no widening, and
+   the driver row was reordered with a filler gap after the pb and pc drivers. On the
+   extracted netlist the transfer row read 0.082 LSB at typical and 0.074 to 0.095 LSB at
    slow and fast, transfer_566 0.054 LSB at typical and 0.043 to 0.069 LSB at slow and fast
-   (cdac_transfer), and convert_lsb reads codes 512 and 511 at +0.0009766 and -0.0009766 V
-   (typical, one-frame runs of the convert_lsb bench).
+   (cdac_transfer), and convert_lsb read codes 512 and 511 at +0.0009766 and -0.0009766 V
+   (typical, one-frame runs). DRC and LVS passed and the layout fault was caught at 1.03 to
+   1.04 LSB (signoff/cdac.toml). But in the sweep with chgtol = 1e-15 at reltol = 5e-4 the
+   typical runs at vin = -0.52637 V and 0.31738 V stopped at 811.58 and 961.56 ns, 1.6 ns
+   after the CLK edges that fire decisions 6 and 9, with "timestep too small" at refp_l, the
+   bond-wire node of REFP (runs/sweep_chgtol_mid_v1_mend.txt). The same setting had taken
+   all 32 runs through on the drawing of this revision. The mend is kept as
+   tests/experiments/v1_mend.patch until that stop is found and mended, and transfer_566
+   stays listed in ``signoff/pending``.
 
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
