@@ -288,9 +288,13 @@ core's flops while its rail comes up) moves charges of a few fC, which the defau
 10 fC leaves under a fixed truncation floor, so such a flip could fall inside one step and
 Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 5e-4
 pays for part of the extra steps. The setting was chosen on families of short perturbed runs
-around every recorded stop and confirmed on every convert run against the tighter
-reltol = 3e-4 (``make families``, ``make sweep``, ``make sweep-compare``, results in runs/).
-At reltol = 1e-3 one member of a family stopped. The typical runs convert twice, since active power is taken over the
+around every recorded stop (``make families``), where reltol = 1e-3 stopped one member, and
+every convert run of CI goes through with it. With the drawing of the cdac mended at v1
+(tests/experiments/v1_mend.patch) two typical runs stopped at the reference line's node
+refp_l (runs/sweep_chgtol_mid_v1_mend.txt), so the setting is not yet one that holds through
+every netlist change. The sweep against the tighter reltol = 3e-4 (``make sweep``,
+``make sweep-compare``) has not been run on this netlist.
+The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.
 

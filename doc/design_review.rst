@@ -198,8 +198,8 @@ it was reviewed again by a reviewer who had not worked on it.
        five attempts at the old setting each left one or more runs stopped, at the LSB
        decision or at the core's power-up (doc/failures.rst). With chgtol = 1e-15 (V1) every
        convert, convert_lsb and cdac bench simulates the extracted cdac.
-     - ``make families`` and ``make sweep`` on the extracted cdac, recorded in runs/, and every
-       convert run in CI. The flow's netlist is not built yet.
+     - Every convert run in CI on the extracted cdac, and ``make families`` and ``make sweep``
+       on the drawing mended at v1 (runs/). The flow's netlist is not built yet.
    * - U4
      - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
        unit on D8 barely moves the MSB residue.
@@ -246,10 +246,12 @@ reviewer who had not worked on it then checked the repair plan against its budge
        check at half of every tolerance and of the maximum step. At reltol = 1e-3 one member
        of the header gate family stopped at 1961.57 ns (node refp_l), and reltol = 5e-4 took
        the same member through at 1.2 times its CPU.
-     - ``make families`` (runs/families.txt, and runs/families_rppd_tail.txt for the
-       netlist before the lean driver), ``make sweep`` and ``make sweep-compare``
-       (runs/sweep_chgtol_mid.txt, runs/sweep_chgtol.txt, runs/sweep_compare.txt),
-       ``make settings-check`` (runs/settings_check.txt), and every convert run in CI.
+     - Every convert run in CI, all 32 through on this netlist. ``make families`` is recorded
+       for the netlist before the lean driver (runs/families_rppd_tail.txt) and for the
+       drawing mended at v1 (runs/families_v1_mend.txt), where the sweep
+       (runs/sweep_chgtol_mid_v1_mend.txt) stopped two typical runs at refp_l, so the mend is
+       an experiment patch for now. ``make sweep-compare`` against reltol = 3e-4 and
+       ``make settings-check`` have not been run on this netlist and setting.
    * - V2
      - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
        a residue error proportional to the input that the last decisions cancel at typical
@@ -295,7 +297,7 @@ reviewer who had not worked on it then checked the repair plan against its budge
        chosen reltol = 5e-4 is still looser than today's for charges above 6 fC and for
        currents, so its codes are compared with the tight reference (chgtol = 1e-15 at
        reltol = 3e-4) run by run over the whole sweep.
-     - ``make sweep-compare`` (runs/sweep_compare.txt) and ``make settings-check``.
+     - ``make sweep-compare`` and ``make settings-check``, not yet run on this setting.
    * - W2
      - The CPU target did not fit the 2-core limit once the model's runs are added, and load
        alone moves the figure by 15 %.

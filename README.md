@@ -28,34 +28,36 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone, which
-runs `signoff run signoff/sar_adc.toml`) of the circuits and benches of this revision, on the
-schematic, with the synthesized logic as stdcells. The cdac is drawn (layout/cdac.tcl and
-doc/cdac_layout.png), but its extracted netlist is not yet in these runs (doc/failures.rst),
-and the model is not built, so no figure is extracted or from the model.
-The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md` after a run.
+Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone with an
+empty HOME, held to 2 cores with taskset, which runs `signoff run signoff/sar_adc.toml`) of the
+revision 6a0b293, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
+extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, convert_lsb and
+cdac bench. The other blocks are schematics, and the model is not built, so no figure comes
+from the model. The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md`
+after a run.
 
 | Row | Limit | Result | Corner | State |
 |---|---|---|---|---|
-| convert_typical | 3 LSB | 0 LSB at all 10 levels, both conversions | typical | met |
-| convert_corners | 3 LSB | 0 LSB at typical, 1 LSB at slow, 2 LSB at fast | all | met |
+| convert_typical | 3 LSB | 0 LSB at 9 of 10 levels and 1 LSB at vin = -0.94824 V (27 for 26), both conversions | typical | met |
+| convert_corners | 3 LSB | 1 LSB at typical and slow, 2 LSB at fast | all | met |
 | wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
-| active_power | 180 uW | 52.3 to 55.7 uW | typical | met |
-| powerdown_current | 3 uA | 1.18 uA | fast | met |
-| comparator_delay | 5 ns | 2.54 ns, worst of common modes 0.35 to 0.65 V | slow | met |
-| comparator_offset | 2.0 mV | 1.53 mV sigma over 30 samples | typical | met |
-| comparator_noise | 500 uV rms | 82 to 144 uV rms (estimate from .noise) | all | met |
+| active_power | 180 uW | 45.5 to 49.6 uW | typical | met |
+| powerdown_current | 3 uA | 0.94 uA | fast | met |
+| comparator_delay | 5 ns | 2.87 ns, worst of common modes 0.35 to 0.65 V | slow | met |
+| comparator_offset | 2.0 mV | 1.61 mV sigma over 30 samples | typical | met |
+| comparator_noise | 500 uV rms | 83 to 144 uV rms (estimate from .noise) | all | met |
 | array_dnl, model_sndr, model_agreement | | model not built | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
 
-Every convert run goes through to its last DONE. At the fast corner (ff, 1.32 V, 125 C) the
-codes are pulled toward mid-scale by 1 to 2 LSB (code 28 for an ideal 26 at vin = -0.94824 V,
-996 for 998 at 0.95020 V), a gain about 0.4 % low. That is inside the limit with 1 LSB of
-margin, and its cause has not been found yet. active_uw includes at most 1.4 uW carried by the 10 Gohm node shunts of the convert
-bench (doc/architecture.rst). The planted comparator fault
-(tests/faults/comparator_open_latch.patch) is caught by comparator_hold.
+Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4
+(doc/architecture.rst). At slow and fast the codes lean toward mid-scale (fast: 28 for an
+ideal 26 at vin = -0.94824 V, 996 for 998 at 0.95020 V), a gain about 0.4 % low whose cause
+has not been found yet. active_uw includes at most 1.4 uW carried by the 10 Gohm node shunts
+of the convert bench (doc/architecture.rst). The planted comparator fault
+(tests/faults/comparator_open_latch.patch) is caught by comparator_hold, and the layout fault
+of the cdac (one p9 unit moved to p8) by the transfer row at 0.90 to 0.91 LSB.
 
-Project rows, from the same run:
+Project rows, from the same run and from signoff/cdac.toml in the same CI:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -64,30 +66,25 @@ Project rows, from the same run:
 | sample_boot_settle | 0.5 mV | 0.115 mV (fast, full-scale step) | sample_boot |
 | sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
 | sample_boot_stress | 1.65 V | 1.38 V (fast) | sample_boot |
-| msb_settling | 0.25 LSB | 0.047 LSB (fast) | cdac_settle |
-| dac_tau | 3.1 ns | 1.96 ns (slow) | cdac_settle |
-| dac_transfer | 0.2 LSB | 0.023 LSB at codes 512, 511, 134 and 135 | cdac_transfer, typical |
+| msb_settling | 0.25 LSB | 0.036 LSB (fast, extracted) | cdac_settle |
+| dac_tau | 3.1 ns | 1.51 ns (typical, extracted) | cdac_settle |
+| dac_transfer | 0.2 LSB | 0.148 LSB at codes 512, 511, 134 and 135 (typical, extracted) | cdac_transfer |
+| transfer | 0.2 LSB | 0.138 to 0.153 LSB (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
+| transfer_566 | 0.2 LSB | 0.254 to 0.305 LSB at codes 566 and 567 (extracted), not met and listed in `signoff/pending` | cdac_transfer, signoff/cdac.toml |
 | topswitch_ron | 2 kohm | 0.85 kohm | topswitch, slow |
-| topswitch_leak | 0.5 LSB | 0.0086 LSB | topswitch, fast |
-| vcm_wake_error | 20 mV | 0.72 mV (typical) | vcm_wake |
-| vcm_boost_stress | 1.65 V | 1.54 V (fast) | vcm_wake |
+| topswitch_leak | 0.5 LSB | 0.0080 LSB | topswitch, fast |
+| vcm_wake_error | 20 mV | 0.88 mV (slow) | vcm_wake |
+| vcm_boost_stress | 1.65 V | 1.49 V (fast) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
-CPU time of one convert run on one core (review R7), from `make benchmark` at
-vin = 0.10645 V with eight runs sharing the 8-core machine (runs/benchmark.txt): 468 s at
-typical (two conversions), 268 s at slow and 252 s at fast (one conversion each). The typical
-run is 1.6 times the 300 s budget, which stays open in `signoff/pending`, and in the option
-sweep the slow runs took up to 310 s. The convert runs use the KLU solver and trtol = 14,
-chosen from that sweep (runs/sweep_trtol14_klu.txt), and the slow and fast runs stop after
-the first DONE. Most of the time goes to the 2 ns after each CLK edge, where the clock gate,
-the flops and the logic behind them switch, and three quarters of the deck's MOSFETs are
-logic. doc/failures.rst has the three attempts. The whole CI of this revision (8d9d7c3) on a
-clean clone with an empty HOME, held to 2 cores, took 126 minutes, past the 120 minute
-limit. Its convert runs took 534 to 581 s of CPU each at typical, 302 to 350 s at slow and
-298 to 379 s at fast, 202 CPU minutes in all. The simulated netlists are those of the
-previous revision, whose run held to 2 cores took 105 minutes, so the margin we counted on
-does not hold on this machine, and the CPU must come down (`signoff/pending`) before the
-extracted cdac and the flow's netlist go into the convert runs. It was not run on 8 cores.
+The CI run held to 2 cores took 109 minutes (6,552 s), inside the 120 minute limit but past
+the 100 minutes that leave room for the model's runs and the flow, with six more simulations
+sharing the other cores of the machine. Its 32 convert runs took 11,167 s of CPU in all: 503 to
+583 s at typical (two conversions), 268 to 301 s at slow, 236 to 260 s at fast and 244 to
+252 s for the two convert_lsb levels (one conversion each), against the 300 s budget of one
+run and the 150 s a frame that a 100 minute CI needs. That stays open as `convert_cpu` in
+`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in
+which the logic's clock path at every CLK edge takes most of the time.
 
 ## Running it
 
