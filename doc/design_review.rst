@@ -250,8 +250,9 @@ reviewer who had not worked on it then checked the repair plan against its budge
        for the netlist before the lean driver (runs/families_rppd_tail.txt) and for the
        drawing mended at v1 (runs/families_v1_mend.txt), where the sweep
        (runs/sweep_chgtol_mid_v1_mend.txt) stopped two typical runs at refp_l, so the mend is
-       an experiment patch for now. ``make sweep-compare`` against reltol = 3e-4 and
-       ``make settings-check`` have not been run on this netlist and setting.
+       an experiment patch for now. ``make settings-check`` (runs/settings_check.txt) gives
+       the same codes and wake at half of every tolerance. ``make sweep-compare`` against
+       reltol = 3e-4 has not been run on this netlist and setting.
    * - V2
      - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
        a residue error proportional to the input that the last decisions cancel at typical
@@ -297,7 +298,8 @@ reviewer who had not worked on it then checked the repair plan against its budge
        chosen reltol = 5e-4 is still looser than today's for charges above 6 fC and for
        currents, so its codes are compared with the tight reference (chgtol = 1e-15 at
        reltol = 3e-4) run by run over the whole sweep.
-     - ``make sweep-compare`` and ``make settings-check``, not yet run on this setting.
+     - ``make settings-check`` (runs/settings_check.txt). ``make sweep-compare`` is not yet
+       run on this setting.
    * - W2
      - The CPU target did not fit the 2-core limit once the model's runs are added, and load
        alone moves the figure by 15 %.

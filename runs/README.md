@@ -9,7 +9,7 @@ file says otherwise, and the last column says which state of the design each one
 | step.txt | `make step` | a full-scale input step between two frames (review R4): top plates between -0.102 V and 1.036 V, inside -0.3 V and VDD + 0.3 V | before the 20 pF reference decoupling and the convert tolerances; not rerun since |
 | convert_en_late.txt | `make convert-en-late` | EN rising 0.2 ns before a CLK falling edge (review R10): code 566 at vin = 0.10645 V, exact, first valid DONE 1076 ns after EN | before the 20 pF reference decoupling and the convert tolerances; not rerun since |
 | benchmark.txt | `make benchmark` | CPU of one convert run at vin = 0.10645 V (review R7), with eight runs sharing the 8-core machine: 468 s at typical (two conversions), 268 s at slow and 252 s at fast (one conversion each), against a 300 s budget | the schematic cdac with trtol = 14 and the default chgtol, before the lean driver and the gated registers |
-| settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 3e-4, trtol = 14, KLU, 2 ns maximum step) against half the reltol and maximum step at the slow corner, at vin = -0.7373 V and 0.9502 V: the same codes (134 and 997) and the same wake (1049.2 ns) | the schematic cdac, before chgtol = 1e-15; not rerun on this setting |
+| settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 5e-4, trtol = 14, chgtol = 1e-15, KLU, 2 ns maximum step) against half of every tolerance and of the maximum step at the slow corner, at vin = -0.7373 V and 0.9502 V: the same codes (134 and 997) and the same wake (1049.2 ns), with the DONE edges 0.1 ns apart; 264 to 274 s of CPU against 483 to 487 s | this revision, with the extracted cdac |
 | sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | the schematic cdac, before the lean driver and the gated registers |
 | sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | the schematic cdac, before the lean driver and the gated registers |
 | families_rppd_tail.txt | `make families` | the stop families under today's setting (chgtol = 10 fC) and under chgtol = 1e-15 at reltol = 1e-3: 1 to 2 members stop in three families under today's and none under the other | the extracted cdac with the rppd divider and the 0.5 um latch tail, before the lean driver and the gated registers |
