@@ -242,7 +242,7 @@ CPU time of a convert run
    (10 devices instead of 21), and one clock gate now clocks the whole trial register while
    DATA sits in latches (sar_core 1,292 MOSFETs instead of 1,562). convert_lsb at typical
    fell from 223 to 177 s in one-run measurements. With chgtol = 1e-15 at reltol = 5e-4,
-   which every convert run now needs (next entry), a frame costs about 265 s of CPU in CI
+   which every convert run now needs (next entry), a frame costs 220 to 270 s of CPU in CI
    held to 2 cores, against the 150 s that a 2-core CI of 100 minutes needs.
 
    We profiled one frame at typical (vin = 0.10645 V, the convert_lsb deck rerun by hand

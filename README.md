@@ -30,7 +30,7 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone with an
 empty HOME, held to 2 cores with taskset, which runs `signoff run signoff/sar_adc.toml`) of the
-revision 6a0b293, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
+revision f6354df, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
 extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, convert_lsb and
 cdac bench. The other blocks are schematics, and the model is not built, so no figure comes
 from the model. The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md`
@@ -77,14 +77,17 @@ Project rows, from the same run and from signoff/cdac.toml in the same CI:
 | vcm_boost_stress | 1.65 V | 1.49 V (fast) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
-The CI run held to 2 cores took 109 minutes (6,552 s), inside the 120 minute limit but past
-the 100 minutes that leave room for the model's runs and the flow, with six more simulations
-sharing the other cores of the machine. Its 32 convert runs took 11,167 s of CPU in all: 503 to
-583 s at typical (two conversions), 268 to 301 s at slow, 236 to 260 s at fast and 244 to
-252 s for the two convert_lsb levels (one conversion each), against the 300 s budget of one
-run and the 150 s a frame that a 100 minute CI needs. That stays open as `convert_cpu` in
-`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in
-which the logic's clock path at every CLK edge takes most of the time.
+The CI run held to 2 cores took 98.5 minutes (5,908 s), inside the 120 minute limit and just
+inside the 100 minutes that leave room for the model's runs and the flow, with six more
+simulations sharing the other cores of the machine. An earlier run of the same circuits
+(6a0b293), with eight more simulations sharing six cores, took 109 minutes, so load alone moves
+the figure by about 10 %. The 32 convert runs of the first took 9,941 s of CPU in all: 445 to
+476 s at typical (two conversions), 233 to 271 s at slow, 218 to 243 s at fast and 239 to
+249 s for the two convert_lsb levels (one conversion each). The typical runs are past the
+300 s budget of one run, and every frame is past the 150 s that would keep the CI near
+100 minutes once the model's runs are added. That stays open as `convert_cpu` in
+`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in which
+the logic's clock path at every CLK edge takes most of the time.
 
 ## Running it
 
