@@ -308,6 +308,25 @@ Convert runs with the extracted cdac
    CI simulate the schematic cdac with its estimated wire loads. LVS refuses those ideal
    capacitors, so signoff/cdac.toml does not judge the drawing yet either.
 
+   The stops came from the truncation check rather than the circuit. chgtol = 1e-15 at
+   reltol = 5e-4 took every member of the stop families through (runs/families_v1_mend.txt,
+   runs/families_rppd_tail.txt for the earlier netlist), and since then every convert,
+   convert_lsb and cdac bench simulates the extracted cdac, without the estimated wire loads,
+   and signoff/cdac.toml judges the drawing. All 32 convert runs of CI go through on it. The
+   next entry is a stop that this setting still leaves under a perturbed step sequence.
+
+A stop at refp_l after a decision
+   With the drawing mended at v1, two typical convert runs stopped at 811.58 and 961.56 ns
+   (vin = -0.52637 V and 0.31738 V) with "timestep too small" at refp_l, the bond-wire node
+   of REFP, 1.6 ns after the CLK edges that fire decisions 6 and 9. Families of nine runs to
+   just past each stop, under the chosen setting (maximum step 2.0, 1.9 and 1.8 ns by three EN
+   phases, experiment runs of scripts/stop_family.py, not kept in runs/), showed that the
+   stop is not the mend's alone. At 0.31738 V 6 of 9 members stopped with the mend and 3 of 9
+   (those with a 1.8 ns maximum step) on the drawing of this revision, and at -0.52637 V 1 of 9
+   with the mend and none without it. Every convert run of CI goes through, so the convert
+   rows stand, but the setting does not yet hold through a changed step sequence. The cause
+   is not found yet, and the stop stays listed in ``signoff/pending``.
+
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
    from 13 to 11.5 um, for 12.9 uA.
