@@ -309,8 +309,9 @@ Convert runs with the extracted cdac
    capacitors, so signoff/cdac.toml does not judge the drawing yet either.
 
    The stops came from the truncation check rather than the circuit. chgtol = 1e-15 at
-   reltol = 5e-4 took every member of the stop families through (runs/families_v1_mend.txt,
-   runs/families_rppd_tail.txt for the earlier netlist), and since then every convert,
+   reltol = 5e-4 took every member of the stop families through (runs/families_v1_mend.txt),
+   as chgtol = 1e-15 at reltol = 1e-3 did on the earlier netlist
+   (runs/families_rppd_tail.txt), and since then every convert,
    convert_lsb and cdac bench simulates the extracted cdac, without the estimated wire loads,
    and signoff/cdac.toml judges the drawing. All 32 convert runs of CI go through on it. The
    next entry is a stop that this setting still leaves under a perturbed step sequence.
