@@ -316,7 +316,7 @@ Convert runs with the extracted cdac
    and signoff/cdac.toml judges the drawing. All 32 convert runs of CI go through on it. The
    next entry is a stop that this setting still leaves under a perturbed step sequence.
 
-A stop at refp_l after a decision
+A latch flip inside one step, reported at refp_l
    With the drawing mended at v1, two typical convert runs stopped at 811.58 and 961.56 ns
    (vin = -0.52637 V and 0.31738 V) with "timestep too small" at refp_l, the bond-wire node
    of REFP, 1.6 ns after the CLK edges that fire decisions 6 and 9. Families of nine runs to
@@ -325,8 +325,26 @@ A stop at refp_l after a decision
    stop is not the mend's alone. At 0.31738 V 6 of 9 members stopped with the mend and 3 of 9
    (those with a 1.8 ns maximum step) on the drawing of this revision, and at -0.52637 V 1 of 9
    with the mend and none without it. Every convert run of CI goes through, so the convert
-   rows stand, but the setting does not yet hold through a changed step sequence. The cause
-   is not found yet, and the stop stays listed in ``signoff/pending``.
+   rows stand, but the setting does not yet hold through a changed step sequence.
+
+   The reference takes no part. refp_l is the first node of the deck that no source fixes,
+   and with the reference lines moved after the macro in the deck the same run stops at the
+   same time at vinp. The two extracted netlists differ by under 1 fF at REFP and REFN, and
+   5 ohm in series with the 20 pF decoupling only moved the stop to other members. In the last
+   accepted steps DP and DN fell almost linearly and the step grew to 127 ps (153 ps in the
+   other run), LP and LN had reached only 37 to 52 mV, and the latch regenerated inside the
+   next step, where Newton failed. The residues were 0.5 and 2.5 LSB, so both were ordinary
+   decisions.
+
+   A 2 x 2 um cap_cmim (one DAC unit) on each latch node spreads the flip over nine steps of
+   45 to 105 ps. With it and the v1 mend both families go through in every member, the
+   0.31738 V family also goes through on the drawing of this revision, and every member of
+   the six stop families goes through under the chosen setting. The comparator then takes
+   5.04 uW at typical against 4.91 uW, its delay at slow is 3.05 ns against 2.87 ns, and the
+   offset sigma over 30 samples stays 1.61 mV (schematic, comparator bench). These are
+   experiment runs, not kept in runs/. The change is tests/experiments/latch_caps.patch
+   until the convert runs are swept with it, and the stop stays listed in
+   ``signoff/pending``.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
