@@ -146,9 +146,11 @@ Code 566 read as 567 with the extracted cdac
    typical runs at vin = -0.52637 V and 0.31738 V stopped at 811.58 and 961.56 ns, 1.6 ns
    after the CLK edges that fire decisions 6 and 9, with "timestep too small" at refp_l, the
    bond-wire node of REFP (runs/sweep_chgtol_mid_v1_mend.txt). The same setting had taken
-   all 32 runs through on the drawing of this revision. The mend is kept as
-   tests/experiments/v1_mend.patch until that stop is found and mended, and transfer_566
-   stays listed in ``signoff/pending``.
+   all 32 runs through on the drawing of this revision. The stop is a latch flip inside one
+   step (entry "A latch flip inside one step, reported at refp_l"). The mend is kept as
+   tests/experiments/v1_mend.patch until the convert runs are swept with the latch
+   capacitors that take that stop's families through, and transfer_566 stays listed in
+   ``signoff/pending``.
 
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
