@@ -343,8 +343,10 @@ A latch flip inside one step, reported at refp_l
    0.31738 V family also goes through on the drawing of this revision, and every member of
    the six stop families goes through under the chosen setting. The comparator then takes
    5.04 uW at typical against 4.91 uW, its delay at slow is 3.05 ns against 2.87 ns, and the
-   offset sigma over 30 samples stays 1.61 mV (schematic, comparator bench). These are
-   experiment runs, not kept in runs/. The change is tests/experiments/latch_caps.patch
+   offset sigma over 30 samples stays 1.61 mV (schematic, comparator bench). With both
+   changes the 12 typical convert runs went through with 0 LSB of code error and 45.6 to
+   49.8 uW; the slow and fast runs were not run. These are experiment runs, not kept in
+   runs/. The change is tests/experiments/latch_caps.patch
    until the convert runs are swept with it, and the stop stays listed in
    ``signoff/pending``.
 
