@@ -289,10 +289,11 @@ core's flops while its rail comes up) moves charges of a few fC, which the defau
 Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 5e-4
 pays for part of the extra steps. The setting was chosen on families of short perturbed runs
 around every recorded stop (``make families``), where reltol = 1e-3 stopped one member, and
-every convert run of CI goes through with it. With the drawing of the cdac mended at v1
-(tests/experiments/v1_mend.patch) two typical runs stopped at the reference line's node
-refp_l (runs/sweep_chgtol_mid_v1_mend.txt), so the setting is not yet one that holds through
-every netlist change. The sweep against the tighter reltol = 3e-4 (``make sweep``,
+every convert run of CI goes through with it. It does not yet hold through every change of
+the step sequence. With the drawing of the cdac mended at v1 (tests/experiments/v1_mend.patch)
+two typical runs stopped (runs/sweep_chgtol_mid_v1_mend.txt), and on this revision's drawing a
+family of runs at vin = 0.31738 V stops in 3 of 9 members, each time as the comparator latch
+flips inside one step (doc/failures.rst, ``stop_refp`` in signoff/pending). The sweep against the tighter reltol = 3e-4 (``make sweep``,
 ``make sweep-compare``) has not been run on this netlist.
 The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the

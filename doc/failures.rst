@@ -267,8 +267,9 @@ CPU time of a convert run
    The logic alone, under the same CLK and EN, takes 81 % of the iterations of the whole
    run. 80 % of the CPU falls within 2 ns after a CLK edge, where the clock path (the wake
    gate, the clock buffer, the five flops of sar_wake, the ten flops of sar_core that see
-   every edge and the clock gate) moves in steps of 15 to 25 ps. The trial register and the DATA latches (520 MOSFETs) switch at 11
-   and 2 of the 40 edges but are evaluated at every iteration. The counter's next state
+   every edge and the clock gate) moves in steps of 15 to 25 ps. The trial register and the
+   DATA latches (520 MOSFETs) switch at 11 and 2 of the 40 edges but are evaluated at every
+   iteration. The counter's next state
    ripples after each rising edge (117 iterations between 0.9 and 1.6 ns against 32 after a
    falling edge). The next levers are therefore fewer instances in the logic and a counter
    whose next state settles inside the clock window. trtol = 20 with chgtol = 1e-15 took
@@ -277,7 +278,7 @@ CPU time of a convert run
 
 Convert runs with the extracted cdac
    The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
-   with that netlist in the convert runs the sweep of all 32 runs has not yet gone through.
+   with that netlist in the convert runs the sweep of all 32 runs did not go through at first.
    Each attempt changed the step sequence and moved the stops. None of these circuit changes
    is in this revision:
 
@@ -306,9 +307,9 @@ Convert runs with the extracted cdac
    reference lines, and the 20 ns run of the second attempt went through with a 1 ns maximum
    step, so the stops remain sensitive to the step sequence. The latch capacitors removed
    the stops at the LSB decision in every run tried, and the core's power-up is the case
-   left. Until every convert run goes through with the extracted cdac, the convert runs of
-   CI simulate the schematic cdac with its estimated wire loads. LVS refuses those ideal
-   capacitors, so signoff/cdac.toml does not judge the drawing yet either.
+   left. Until every convert run went through with the extracted cdac, the convert runs of
+   CI simulated the schematic cdac with its estimated wire loads. LVS refuses those ideal
+   capacitors, so signoff/cdac.toml did not judge the drawing either.
 
    The stops came from the truncation check rather than the circuit. chgtol = 1e-15 at
    reltol = 5e-4 took every member of the stop families through (runs/families_v1_mend.txt),
