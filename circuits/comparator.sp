@@ -15,9 +15,9 @@ XMRN DN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps
 .ends comparator_preamp
 
 .subckt comparator INP INN CLK OUTP OUTN VDD VSS
-* clock inverter for the latch tail
-XMCP CLKB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMCN CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* clock inverter for the latch tail, 1u/0.5u since it drives only the 0.5u tail gate and a short wire
+XMCP CLKB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMCN CLKB CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * preamp
 Xpre INP INN CLK DP DN VDD VSS comparator_preamp
@@ -33,6 +33,12 @@ XMLN2 LN LP VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ad=0.29p as=0.29p pd=2.58u ps
 * latch inputs, hold LP and LN low in reset, 4u/0.5u for mismatch and a late release
 XMSP LP DP VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMSN LN DN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* Latch node capacitors. Without them the latch regenerated inside one simulator step
+* after the linear fall of DP and DN, Newton failed on the kit's MOSFETs, and the
+* whole-macro run stopped (doc/failures.rst).
+XCLP LP VSS cap_cmim w=2u l=2u  $ one DAC unit, enough to keep the flip over several steps
+XCLN LN VSS cap_cmim w=2u l=2u  $ same as LP, so the latch stays balanced
 
 * Inverters give LP and LN the same load whatever the held state, which the
 * set-reset latch gates would not (it moved the trip point by 0.2 mV). The weak

@@ -5,6 +5,7 @@ set pitch_x 4.0
 set pitch_y 4.4
 set rows 16
 set plate 3.2
+set widen 0.6
 
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
@@ -71,10 +72,11 @@ foreach node {p9 p9 p9 p9 p9 p9 p9 p9 p8 p8 p8 p8 p7 p7 p6 p4 p2 pb v1 pc p5 p1 
 array set units {p9 16 p8 16 p7 16 p6 16 p5 16 p4 8 p3 4 p2 2 p1 1 v1 2 pb 1 pc 1}
 
 # Bottom-plate channel below each array, one Metal3 track per node
-set tracks {p9 p8 p7 p6 p4 p2 pb v1 pc p5 p1 p3}
+set tracks {v1 p9 p8 p7 p6 p4 p2 pb pc p5 p1 p3}
 set track_pitch 1.6
 set track_width 1.0
 set y_array 46.0
+set v1_plate 6.2
 
 proc track_top {index} {
     global y_array track_pitch
@@ -84,9 +86,19 @@ proc track_top {index} {
 set y_channel [expr {[track_top [expr {[llength $tracks] - 1}]] - $track_width}]
 set y_vss [expr {$y_channel - 3.0}]
 
+# Rows of a column under its dummies; the ring has none
+proc rows_below_dummies {column} {
+    global columns units
+    if {$column < 0 || $column >= [llength $columns]} {
+        return 0
+    }
+    set node [lindex $columns $column]
+    return [expr {$units($node) + ($node in {pb pc})}]
+}
+
 proc draw_array {x0} {
-    global columns units rows pitch_x pitch_y plate y_array
-    global tracks track_width y_vss
+    global columns units rows pitch_x pitch_y plate y_array widen
+    global tracks track_width y_vss v1_plate
     set y0 $y_array
     set count [llength $columns]
     set left [expr {$x0 - $pitch_x}]
@@ -109,7 +121,7 @@ proc draw_array {x0} {
                                   $left $bottom [expr {$left + $plate}] [expr {$upper + $plate}] \
                                   $right $bottom [expr {$right + $plate}] [expr {$upper + $plate}]] {
         rect metal5 $x_a $y_a $x_b $y_b
-        rect metal6 [expr {$x_a + 0.6}] [expr {$y_a + 0.6}] [expr {$x_b - 0.6}] [expr {$y_b - 0.6}]
+        rect metal6 [expr {$x_a + 0.78}] [expr {$y_a + 0.78}] [expr {$x_b - 0.78}] [expr {$y_b - 0.78}]
     }
     for {set row -1} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $pitch_y + $plate + 0.29}]
@@ -143,9 +155,24 @@ proc draw_array {x0} {
             }
         }
 
-        # top plates of the node's units
+        # top plates of the node's units, as wide as the unit's own TopMetal1 to
+        # leave room for the widening below
         set y_last [expr {$y0 + ($used - 1) * $pitch_y}]
-        rect metal6 [expr {$x + 0.6}] [expr {$y0 + 0.6}] [expr {$x + 2.6}] [expr {$y_last + 2.6}]
+        rect metal6 [expr {$x + 0.78}] [expr {$y0 + 0.78}] [expr {$x + 2.42}] [expr {$y_last + 2.42}]
+
+        # A bottom plate also takes fringe from the top-plate strips of the columns
+        # beside it, and a dummy or the ring gives none. The strip is widened on such
+        # a side to make it up, so that every node keeps its unit count in the
+        # extracted netlist. B and C strips get no widening beside them, since they
+        # are on v1 and a wider top plate would couple to them sideways.
+        if {$node ni {pb pc v1}} {
+            foreach {side edge} [list -1 [expr {$x + 0.78 - $widen}] 1 [expr {$x + 2.42}]] {
+                set first [rows_below_dummies [expr {$column + $side}]]
+                if {$first < $used} {
+                    rect metal6 $edge [expr {$y0 + $first * $pitch_y + 0.78}] [expr {$edge + $widen}] [expr {$y_last + 2.42}]
+                }
+            }
+        }
 
         # B and C top plates reach v1 through the unit above them, shorted to v1.
         # TopVia1 cannot go in the gap under a dummy, whose TopMetal1 would be too close.
@@ -164,7 +191,7 @@ proc draw_array {x0} {
         # dummies above the node, shorted like the ring and joined to it at the top
         if {$used < $rows} {
             set y_first [expr {$y0 + $used * $pitch_y}]
-            rect metal6 [expr {$x + 0.6}] [expr {$y_first + 0.6}] [expr {$x + 2.6}] [expr {$upper - $pitch_y + 2.6}]
+            rect metal6 [expr {$x + 0.78}] [expr {$y_first + 0.78}] [expr {$x + 2.42}] [expr {$upper - $pitch_y + 2.42}]
             for {set row $used} {$row + 1 < $rows} {incr row} {
                 set y [expr {$y0 + $row * $pitch_y + $plate + 0.29}]
                 rect via5 [expr {$x + 1.29}] $y [expr {$x + 1.91}] [expr {$y + 0.62}]
@@ -179,6 +206,16 @@ proc draw_array {x0} {
         rect metal4 $x [expr {$y_track - $track_width}] [expr {$x + $plate}] $y0
         rect via3 [expr {$x + 0.2}] [expr {$y_track - $track_width + 0.2}] [expr {$x + 3.0}] [expr {$y_track - 0.2}]
     }
+
+    # v1 plate under the B and C drops
+    set x_b [expr {$x0 + [lsearch $columns pb] * $pitch_x}]
+    set x_c [expr {$x0 + [lsearch $columns pc] * $pitch_x}]
+    set y_low [expr {[track_top [lsearch $tracks v1]] - $track_width}]
+    rect metal3 $x_b $y_low [expr {$x_c + $plate}] [expr {$y_low + $v1_plate}]
+    set x_v [expr {$x0 + [lsearch $columns v1] * $pitch_x}]
+    rect metal4 [expr {$x_b + $plate + 0.3}] $y_low [expr {$x_c - 0.3}] $y0
+    rect metal4 $x_b [expr {$y0 + 0.3}] [expr {$x_c + $plate}] [expr {$y0 + $plate}]
+    rect via4 [expr {$x_v + 0.2}] [expr {$y0 + 0.5}] [expr {$x_v + 3.0}] [expr {$y0 + 3.0}]
 
     # top plate bus over the bottom row, broken at B and C
     set first 0
@@ -220,17 +257,25 @@ label_at VSS metal3 0 [expr {$y_vss - 2.0}] 2.0 $y_vss
 # Driver rows under the channels, P leftwards and N rightwards of the top-plate switches
 set y_row [expr {$y_vss - 3.0 - [gate_track [expr {[llength $gate_slots] - 1}]]}]
 set x_switch 156.0
-set order_p {p9 p8 p7 p6 p5 p4 p3 p2 p1 pb v1 pc}
+set order_p {pc pb gap v1 p1 p2 p3 p4 p5 p6 p7 p8 p9}
+set order_n {pc pb v1 p1 p2 p3 p4 p5 p6 p7 p8 p9}
+set filler_width 6.4
+set fillers {}
 set x $x_switch
 set placed {}
-foreach node [lreverse $order_p] {
+foreach node $order_p {
+    if {$node eq "gap"} {
+        set x [expr {$x - $filler_width}]
+        lappend fillers $x
+        continue
+    }
     set cell [dict get $driver_of $node]
     set x [expr {$x - $cell_width($cell)}]
     lappend placed [list P $x_left $node $x $cell]
 }
 set x_row_left $x
 set x [expr {$x_switch + $cell_width(topswitch)}]
-foreach node [lreverse $order_p] {
+foreach node $order_n {
     set cell [dict get $driver_of $node]
     lappend placed [list N $x_right $node $x $cell]
     set x [expr {$x + $cell_width($cell)}]
@@ -245,6 +290,19 @@ getcell topswitch child 0 0 parent ${x_switch}um ${y_row}um
 proc row_y {kind index} {
     global y_row row_track_width
     return [expr {$y_row + [$kind $index] - $row_track_width / 2}]
+}
+
+# The filler carries the spanning tracks of the row across its gap
+foreach x $fillers {
+    foreach {kind slots} [list sd_track $sd_slots gate_track $gate_slots] {
+        foreach net {VSS VDD REFP REFN VIN RUN VG RUN_N} {
+            set index [lsearch $slots $net]
+            if {$index >= 0} {
+                set y [row_y $kind $index]
+                rect metal4 $x [expr {$y - $row_track_width / 2}] [expr {$x + $filler_width}] [expr {$y + $row_track_width / 2}]
+            }
+        }
+    }
 }
 
 proc via_stack {x y low high} {
@@ -280,7 +338,19 @@ foreach item $placed {
         }
     }
     set lane_x ""
-    for {set candidate [expr {$x + $cell_width($cell) - 0.8}]} {$candidate > $x + $cell_lanes($cell) + 0.6} {set candidate [expr {$candidate - 0.2}]} {
+    set low [expr {$x + $cell_lanes($cell) + 0.6}]
+    set high [expr {$x + $cell_width($cell) - 0.8}]
+    set candidates {}
+    for {set column 0} {$column < [llength $columns]} {incr column} {
+        set centre [expr {$x0 + $column * $pitch_x + $plate / 2}]
+        if {[lindex $columns $column] eq $node && $centre > $low && $centre <= $high} {
+            lappend candidates $centre
+        }
+    }
+    for {set candidate $high} {$candidate > $low} {set candidate [expr {$candidate - 0.2}]} {
+        lappend candidates $candidate
+    }
+    foreach candidate $candidates {
         set clear 1
         foreach x_column $blocked {
             if {$candidate > $x_column - 0.6 && $candidate < $x_column + $plate + 0.6} {

@@ -1,19 +1,30 @@
 #!/usr/bin/env bash
 # Stop families under each simulator setting: families.sh JOBS SETTING...
+# CHOSEN names the chosen setting (default chgtol_mid).
 set -euo pipefail
+chosen=${CHOSEN:-chgtol_mid}
 jobs=$1
 shift
 report=runs/families.txt
 mkdir -p build/families
 
-# name, corner, level, end of run, members, experiment patch or -
+# name, corner, level, end of run, members, experiment patch or -, and the setting under
+# which the family must stop in at least one member to show that it still finds its flip
+# (- where another family shows it). Every family must stop in no member under the
+# chosen setting, except one whose flip is shown under the chosen setting itself: the
+# refp families run without the latch capacitors show that the flip the capacitors took
+# away is still there to find.
 families="
-powerup_slow slow -0.94824 25e-9 27 -
-rppd_slow slow 0.52832 566e-9 9 -
-tail_lsb_high typical 0.52832 1015e-9 6 -
-tail_lsb_low typical 0.10645 1965e-9 6 -
-header_gate_high typical 0.31738 1015e-9 6 header_gate_resistor
-header_gate_low typical -0.0009766 2015e-9 6 header_gate_resistor
+powerup_slow slow -0.94824 25e-9 27 - today
+rppd_slow slow 0.52832 566e-9 9 - today
+tail_lsb_high typical 0.52832 1015e-9 6 - today
+tail_lsb_low typical 0.10645 1965e-9 6 - today
+header_gate_high typical 0.31738 1015e-9 6 header_gate_resistor today
+header_gate_low typical -0.0009766 2015e-9 6 header_gate_resistor today
+refp_high typical 0.31738 965e-9 9 - -
+refp_low typical -0.52637 815e-9 9 - -
+refp_high_open typical 0.31738 965e-9 9 no_latch_caps $chosen
+refp_low_open typical -0.52637 815e-9 9 no_latch_caps $chosen
 "
 
 # Three members at once a family, and as many families at once as the jobs allow
@@ -21,7 +32,7 @@ member_jobs=$(( jobs < 3 ? jobs : 3 ))
 pair_jobs=$(( jobs / member_jobs ))
 
 if [ "${1:-}" = --pair ]; then
-    read -r name corner level until members patch setting <<<"${*:2}"
+    read -r name corner level until members patch live setting <<<"${*:2}"
     root=.
     [ "$patch" = - ] || root=build/families/copy_$patch
     out=$(pwd)/build/families/$setting-$name
@@ -57,9 +68,10 @@ done | xargs -P "$pair_jobs" -I{} bash "$0" "$jobs" --pair {}
 # Report in the table's order
 unjudged=0
 silent=0
+stopping=0
 {
     echo "families, $(date -u +%Y-%m-%d), $(git rev-parse --short HEAD)$(git diff --quiet -- . ':!runs' || echo ' with local changes')"
-    while read -r name corner level until members patch; do
+    while read -r name corner level until members patch live; do
         [ -n "$name" ] || continue
         for setting in "$@"; do
             out=build/families/$setting-$name
@@ -70,12 +82,19 @@ silent=0
             if [ -z "$stopped" ]; then
                 echo "    the family did not run to its end, so it is not judged"
                 unjudged=$((unjudged + 1))
-            elif [ "$setting" = today ] && [ "$stopped" = 0 ]; then
-                echo "    this family no longer stops under today's setting, so it checks nothing and needs new members"
+            elif [ "$setting" = "$live" ] && [ "$stopped" = 0 ]; then
+                echo "    this family no longer stops under $live, so it checks nothing and needs new members"
                 silent=$((silent + 1))
+            elif [ "$setting" = "$chosen" ] && [ "$live" != "$chosen" ] && [ "$stopped" != 0 ]; then
+                echo "    this family stops under the chosen setting"
+                stopping=$((stopping + 1))
             fi
         done
+        if [ "$live" != - ] && [[ " $* " != *" $live "* ]]; then
+            echo "$name: its flip is shown under $live, which this run left out, so it is not judged"
+            unjudged=$((unjudged + 1))
+        fi
     done <<<"$families"
-    echo "families not judged: $unjudged; families that no longer stop under today's setting: $silent"
-    [ "$unjudged" = 0 ] && [ "$silent" = 0 ]
+    echo "families not judged: $unjudged; families that no longer find their flip: $silent; families that stop under the chosen setting ($chosen): $stopping"
+    [ "$unjudged" = 0 ] && [ "$silent" = 0 ] && [ "$stopping" = 0 ]
 } 2>&1 | tee "$report"
