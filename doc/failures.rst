@@ -147,10 +147,12 @@ Code 566 read as 567 with the extracted cdac
    after the CLK edges that fire decisions 6 and 9, with "timestep too small" at refp_l, the
    bond-wire node of REFP (runs/sweep_chgtol_mid_v1_mend.txt). The same setting had taken
    all 32 runs through on the drawing of this revision. The stop is a latch flip inside one
-   step (entry "A latch flip inside one step, reported at refp_l"). The mend is kept as
-   tests/experiments/v1_mend.patch until the convert runs are swept with the latch
-   capacitors that take that stop's families through, and transfer_566 stays listed in
-   ``signoff/pending``.
+   step (entry "A latch flip inside one step, reported at refp_l"). The mend waited as an
+   experiment patch until the latch capacitors that take that stop's families through were
+   in the design. Both are now in the design: on the extracted cdac the transfer row reads
+   0.074 to 0.095 LSB and transfer_566 0.043 to 0.069 LSB at typical, slow and fast, DRC and
+   LVS pass and the layout fault is caught at 1.03 to 1.04 LSB (``signoff run
+   signoff/cdac.toml`` at 4940203).
 
 Reference ringing
    With only 1.35 pF between REFP and REFN, the bench's 1 nH and 5 ohm reference path rang
@@ -347,9 +349,15 @@ A latch flip inside one step, reported at refp_l
    offset sigma over 30 samples stays 1.61 mV (schematic, comparator bench). With both
    changes the 12 typical convert runs went through with 0 LSB of code error and 45.6 to
    49.8 uW; the slow and fast runs were not run. These are experiment runs, not kept in
-   runs/. The change is tests/experiments/latch_caps.patch
-   until the convert runs are swept with it, and the stop stays listed in
-   ``signoff/pending``.
+   runs/.
+
+   The capacitors are in the design. To keep the comparator inside its 5 uW share of the
+   active power, its clock inverter, which drives only the 0.5 um latch tail gate, went from
+   2/1 um to 1/0.5 um: 4.998 uW at typical, delay 3.04 ns at slow, offset sigma 1.61 mV over
+   30 samples (schematic, comparator bench at 4940203). The two families are now
+   ``refp_high`` and ``refp_low`` in ``make families``, with copies run without the
+   capacitors (tests/experiments/no_latch_caps.patch) to show that the flip is still there
+   to find.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened

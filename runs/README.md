@@ -13,8 +13,8 @@ file says otherwise, and the last column says which state of the design each one
 | sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | the schematic cdac, before the lean driver and the gated registers |
 | sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | the schematic cdac, before the lean driver and the gated registers |
 | families_rppd_tail.txt | `make families` | the stop families under today's setting (chgtol = 10 fC) and under chgtol = 1e-15 at reltol = 1e-3: 1 to 2 members stop in three families under today's and none under the other | the extracted cdac with the rppd divider and the 0.5 um latch tail, before the lean driver and the gated registers |
-| families_v1_mend.txt | `make families` with tests/experiments/v1_mend.patch applied | the six stop families under today's setting and under chgtol = 1e-15 at reltol = 5e-4: the two header gate families stop in 3 of 6 members each under today's (at 16.7 to 17.0 ns, while the core powers up) and the other four in none, and no member stops under chgtol = 1e-15 | the drawing mended at v1, which is an experiment patch in this revision |
-| sweep_chgtol_mid_v1_mend.txt | `make sweep CANDIDATES=chgtol_mid` with tests/experiments/v1_mend.patch applied | every convert run with chgtol = 1e-15 at reltol = 5e-4: 30 of 32 go through, and the typical runs at vin = -0.52637 V and 0.31738 V stop at 811.58 and 961.56 ns at refp_l; 448 to 485 s of CPU at typical (two frames), 265 to 288 s at slow and 232 to 248 s at fast, with eight runs sharing six cores | the drawing mended at v1 |
+| families_v1_mend.txt | `make families` with the v1 mend applied as an experiment patch | the six stop families under today's setting and under chgtol = 1e-15 at reltol = 5e-4: the two header gate families stop in 3 of 6 members each under today's (at 16.7 to 17.0 ns, while the core powers up) and the other four in none, and no member stops under chgtol = 1e-15 | the drawing mended at v1, without the latch capacitors and with the 2/1 um comparator clock inverter (both changed at 4940203) |
+| sweep_chgtol_mid_v1_mend.txt | `make sweep CANDIDATES=chgtol_mid` with the v1 mend applied as an experiment patch | every convert run with chgtol = 1e-15 at reltol = 5e-4: 30 of 32 go through, and the typical runs at vin = -0.52637 V and 0.31738 V stop at 811.58 and 961.56 ns at refp_l; 448 to 485 s of CPU at typical (two frames), 265 to 288 s at slow and 232 to 248 s at fast, with eight runs sharing six cores | the drawing mended at v1, without the latch capacitors (in the design since 4940203) |
 | crossings.txt | `make crossings` | the six block benches and the sleep bench at the crossings of the corner ranges (ff at 1.08 V and 125 C with bcs passives, ss at 1.08 V and -40 C with bcs passives, ff at 1.32 V and 125 C with wcs passives): every row met, the closest being comparator delay 2.54 ns at ss with bcs passives, vcm_boost_stress 1.54 V at ff with wcs passives, sample_boot settling 0.112 mV and dac tau 1.96 ns at ff and 1.08 V, and powerdown current 1.18 uA at ff with wcs passives | the rppd VCM divider that is in the design now, with the schematic cdac, the 1 um latch tail and the interlocked driver; not rerun since the extracted cdac, the lean driver and the gated registers went into the benches |
 
 The first line of a record names the revision it ran on. Records written before the runs folder was left out of its
