@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Stop families under each simulator setting: families.sh JOBS SETTING...
-# CHOSEN names the chosen setting (default chgtol_mid).
+# CHOSEN names the chosen setting (default chgtol_mid), FAMILY_RUN the settings and
+# FAMILIES the families to run again (default all); the report covers them all.
 set -euo pipefail
 chosen=${CHOSEN:-chgtol_mid}
 jobs=$1
@@ -11,9 +12,9 @@ mkdir -p build/families
 # name, corner, level, end of run, members, experiment patch or -, and the setting under
 # which the family must stop in at least one member to show that it still finds its flip
 # (- where another family shows it). Every family must stop in no member under the
-# chosen setting, except one whose flip is shown under the chosen setting itself: the
-# refp families run without the latch capacitors show that the flip the capacitors took
-# away is still there to find.
+# chosen setting, except one whose flip is shown under the chosen setting itself, which
+# runs under that setting alone: the refp families run on the comparator as it was before
+# its latch capacitors show that the flip the capacitors took away is still there to find.
 families="
 powerup_slow slow -0.94824 25e-9 27 - today
 rppd_slow slow 0.52832 566e-9 9 - today
@@ -23,8 +24,8 @@ header_gate_high typical 0.31738 1015e-9 6 header_gate_resistor today
 header_gate_low typical -0.0009766 2015e-9 6 header_gate_resistor today
 refp_high typical 0.31738 965e-9 9 - -
 refp_low typical -0.52637 815e-9 9 - -
-refp_high_open typical 0.31738 965e-9 9 no_latch_caps $chosen
-refp_low_open typical -0.52637 815e-9 9 no_latch_caps $chosen
+refp_high_before typical 0.31738 965e-9 9 comparator_before_latch_caps $chosen
+refp_low_before typical -0.52637 815e-9 9 comparator_before_latch_caps $chosen
 "
 
 # Three members at once a family, and as many families at once as the jobs allow
@@ -60,7 +61,10 @@ done
 # Every family under every setting, longest first; FAMILY_RUN may name the settings to run
 # again, and the report still covers every setting
 echo "$families" | awk 'NF' | sort -k4 -g -r | while read -r line; do
+    read -r name _ _ _ _ _ live <<<"$line"
+    [ -z "${FAMILIES:-}" ] || [[ " $FAMILIES " == *" $name "* ]] || continue
     for setting in ${FAMILY_RUN:-$@}; do
+        [ "$live" != "$chosen" ] || [ "$setting" = "$chosen" ] || continue
         echo "$line $setting"
     done
 done | xargs -P "$pair_jobs" -I{} bash "$0" "$jobs" --pair {}
@@ -74,6 +78,7 @@ stopping=0
     while read -r name corner level until members patch live; do
         [ -n "$name" ] || continue
         for setting in "$@"; do
+            [ "$live" != "$chosen" ] || [ "$setting" = "$chosen" ] || continue
             out=build/families/$setting-$name
             stopped=$(sed -n 's/^stopped = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
             total=$(sed -n 's/^members = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
