@@ -289,12 +289,15 @@ core's flops while its rail comes up) moves charges of a few fC, which the defau
 Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 5e-4
 pays for part of the extra steps. The setting was chosen on families of short perturbed runs
 around every recorded stop (``make families``), where reltol = 1e-3 stopped one member, and
-every convert run of CI goes through with it. It does not yet hold through every change of
-the step sequence. With the drawing of the cdac mended at v1 (tests/experiments/v1_mend.patch)
-two typical runs stopped (runs/sweep_chgtol_mid_v1_mend.txt), and on this revision's drawing a
-family of runs at vin = 0.31738 V stops in 3 of 9 members, each time as the comparator latch
-flips inside one step (doc/failures.rst, ``stop_refp`` in signoff/pending). The sweep against the tighter reltol = 3e-4 (``make sweep``,
-``make sweep-compare``) has not been run on this netlist.
+every convert run of CI goes through with it. It did not hold through every change of the
+step sequence at first: with the drawing of the cdac mended at v1 two typical runs stopped
+(runs/sweep_chgtol_mid_v1_mend.txt), each time as the comparator latch flipped inside one
+step. A 2 x 2 um cap_cmim on each latch node spreads that flip over several steps, and with
+it the two refp families go through in every member, while the same families on the
+comparator as it was before the capacitors still stop in 6 and 1 of 9 (runs/families.txt,
+doc/failures.rst). Four older families no longer stop under today's setting on this drawing, so they
+check nothing (``families_silent`` in signoff/pending). On this drawing all 32 convert runs
+go through with the chosen setting (runs/sweep_chgtol_mid.txt).
 The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.
