@@ -199,7 +199,8 @@ it was reviewed again by a reviewer who had not worked on it.
        decision or at the core's power-up (doc/failures.rst). With chgtol = 1e-15 (V1) every
        convert, convert_lsb and cdac bench simulates the extracted cdac.
      - Every convert run in CI on the extracted cdac, and ``make families`` and ``make sweep``
-       on the drawing mended at v1 (runs/). The flow's netlist is not built yet.
+       on the drawing with the v1 mend and the latch capacitors (runs/families.txt,
+       runs/sweep_chgtol_mid.txt). The flow's netlist is not built yet.
    * - U4
      - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
        unit on D8 barely moves the MSB residue.
@@ -246,13 +247,14 @@ reviewer who had not worked on it then checked the repair plan against its budge
        check at half of every tolerance and of the maximum step. At reltol = 1e-3 one member
        of the header gate family stopped at 1961.57 ns (node refp_l), and reltol = 5e-4 took
        the same member through at 1.2 times its CPU.
-     - Every convert run in CI, all 32 through on this netlist. ``make families`` is recorded
-       for the netlist before the lean driver (runs/families_rppd_tail.txt) and for the
-       drawing mended at v1 (runs/families_v1_mend.txt), where the sweep
-       (runs/sweep_chgtol_mid_v1_mend.txt) stopped two typical runs at refp_l, so the mend is
-       an experiment patch for now. ``make settings-check`` (runs/settings_check.txt) gives
-       the same codes and wake at half of every tolerance. ``make sweep-compare`` against
-       reltol = 3e-4 has not been run on this netlist and setting.
+     - Every convert run in CI. On the drawing mended at v1 without latch capacitors the
+       sweep stopped two typical runs at refp_l (runs/sweep_chgtol_mid_v1_mend.txt), as the
+       comparator latch flipped inside one step. With a 2 x 2 um cap_cmim on each latch node
+       ``make families`` finds no member that stops under the chosen setting, the two refp
+       families stop in 6 and 1 of 9 members on the comparator as it was before the
+       capacitors (runs/families.txt), and ``make sweep`` takes all 32 convert runs through
+       (runs/sweep_chgtol_mid.txt). ``make settings-check`` is in runs/settings_check.txt and
+       ``make sweep-compare`` against reltol = 3e-4 in runs/sweep_compare.txt.
    * - V2
      - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
        a residue error proportional to the input that the last decisions cancel at typical
@@ -298,8 +300,8 @@ reviewer who had not worked on it then checked the repair plan against its budge
        chosen reltol = 5e-4 is still looser than today's for charges above 6 fC and for
        currents, so its codes are compared with the tight reference (chgtol = 1e-15 at
        reltol = 3e-4) run by run over the whole sweep.
-     - ``make settings-check`` (runs/settings_check.txt). ``make sweep-compare`` is not yet
-       run on this setting.
+     - ``make settings-check`` (runs/settings_check.txt) and ``make sweep-compare``
+       (runs/sweep_compare.txt), both on the drawing with the latch capacitors.
    * - W2
      - The CPU target did not fit the 2-core limit once the model's runs are added, and load
        alone moves the figure by 15 %.
@@ -328,5 +330,9 @@ reviewer who had not worked on it then checked the repair plan against its budge
      - Each recorded stop is a family of short runs (three maximum steps by three EN phases,
        with finer EN phases beyond the first nine members) that must stop at least once under
        today's setting and never under the chosen one. ``make families`` reports a family
-       that no longer stops under today's setting and exits with an error.
-     - ``make families``, recorded for each netlist in runs/.
+       that no longer stops under today's setting and exits with an error. A stop that a
+       design change took away (the refp stops, taken away by the latch capacitors) is run
+       also on a copy of the design as it was before the change, where it must still stop.
+     - ``make families``, recorded for each netlist in runs/ (runs/families.txt for this
+       drawing). Four of the older families no longer stop under today's setting on this
+       drawing, so they check nothing (``families_silent`` in signoff/pending).

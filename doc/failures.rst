@@ -355,9 +355,13 @@ A latch flip inside one step, reported at refp_l
    active power, its clock inverter, which drives only the 0.5 um latch tail gate, went from
    2/1 um to 1/0.5 um: 4.998 uW at typical, delay 3.04 ns at slow, offset sigma 1.61 mV over
    30 samples (schematic, comparator bench at 4940203). The two families are now
-   ``refp_high`` and ``refp_low`` in ``make families``, with copies run without the
-   capacitors (tests/experiments/no_latch_caps.patch) to show that the flip is still there
-   to find.
+   ``refp_high`` and ``refp_low`` in ``make families``. A copy without the capacitors but
+   with the trimmed inverter stopped in no member of either family under the chosen setting,
+   since the inverter alone moved the step sequence, so the copies that show the flip is
+   still there to find run the comparator as it was when the stops were recorded
+   (tests/experiments/comparator_before_latch_caps.patch). There the families stop in 6 and
+   1 of 9 members, while on the design they stop in none (runs/families.txt), and all 32
+   convert runs go through (runs/sweep_chgtol_mid.txt).
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
