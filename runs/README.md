@@ -12,7 +12,7 @@ file says otherwise, and the last column says which state of the design each one
 | settings_check.txt | `make settings-check` | the chosen convert settings (Gear, reltol = 5e-4, trtol = 14, chgtol = 1e-15, KLU, 2 ns maximum step) against half of every tolerance and of the maximum step at the slow corner, at vin = -0.7373 V and 0.9502 V: the same codes (135 and 997) and the same wake (1049.2 ns), with the DONE edges 0.1 ns apart; 300 to 301 s of CPU against 625 to 626 s, with ten or more runs sharing the machine | the extracted cdac with the v1 mend and the latch capacitors (556d9aa) |
 | families.txt | `make families SETTINGS="today chgtol_mid"` | the stop families under today's setting (chgtol = 10 fC) and under the chosen chgtol = 1e-15 at reltol = 5e-4: no member stops under the chosen setting; under today's the two header gate families stop in 4 of 6 members each and powerup_slow, rppd_slow, tail_lsb_high and tail_lsb_low in none; the refp families stop in none under either setting, and on the comparator as it was before its latch capacitors they stop in 6 and 1 of 9 under the chosen setting; the make target exits with an error for the four silent families | the extracted cdac with the v1 mend and the latch capacitors; the circuits of 4940203, with the refp families run again on the copy before the capacitors by the script committed with the record |
 | sweep_chgtol_mid.txt | `make sweep CANDIDATES=chgtol_mid` | every convert run with the chosen setting: all 32 go through; code error 0 LSB at typical, up to 1 LSB at slow and 2 LSB at fast; 588 to 670 s of CPU at typical (two frames), 304 to 341 s at slow and 274 to 296 s at fast, with 14 or more runs sharing the 8 cores, so the CPU is high | the extracted cdac with the v1 mend and the latch capacitors (2642120, the circuits of 4940203) |
-| sweep_chgtol.txt | `make sweep CANDIDATES=chgtol` | every convert run with the tight reference, chgtol = 1e-15 at reltol = 3e-4: all 32 go through; 655 to 718 s of CPU at typical (two frames), 388 to 423 s at slow and 319 to 358 s at fast, with eight runs on six cores beside a CI run on the other two | the extracted cdac with the v1 mend and the latch capacitors (556d9aa, the circuits of 4940203) |
+| sweep_chgtol.txt | `make sweep CANDIDATES=chgtol` | every convert run with the tight reference, chgtol = 1e-15 at reltol = 3e-4: all 32 go through; 655 to 718 s of CPU at typical (two frames), 388 to 423 s at slow and 319 to 358 s at fast, with eight runs on six cores beside a CI run on the other two | the extracted cdac with the v1 mend and the latch capacitors (d41cefd, whose local changes were docs and the open list; the circuits of 4940203) |
 | sweep_compare.txt | `make sweep-compare` | the chosen setting's codes against the tight reference's, conversion by conversion: the same code in all 44 conversions of the 32 runs | the two sweeps above |
 | sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | the schematic cdac, before the lean driver and the gated registers |
 | sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | the schematic cdac, before the lean driver and the gated registers |
