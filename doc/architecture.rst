@@ -278,7 +278,10 @@ maximum step of 2 ns
 and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating
 point, where every array node floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
 more than 1.2 V), which we count against the power budget rather than subtract. The sleep bench
-keeps 1 Tohm, since its figure is a current of about 1 uA.
+keeps 1 Tohm, since its figure is a current of about 1 uA. The shunt also sits on the inner node
+of every cap_cmim, so each top plate sees 19.5 Mohm to ground, and the charge it loses over a
+conversion moves the slow and fast codes toward mid-scale by up to 1 LSB (doc/failures.rst,
+``convert_rshunt`` in signoff/pending).
 
 CLK and EN reach the macro from 300 ohm drivers over 1 pF of line, so their edges are
 exponential with a 0.3 ns time constant. One Newton failure ends a run of this kit in ngspice

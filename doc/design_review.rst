@@ -260,9 +260,13 @@ reviewer who had not worked on it then checked the repair plan against its budge
        a residue error proportional to the input that the last decisions cancel at typical
        only.
      - Blocks model_agreement at fast
-     - Not built yet. The path is to be found and mended at its cause, with a row on the
-       residue error itself (W4).
-     - Not built yet.
+     - The path is the convert bench's rshunt of 10 Gohm, which also sits on the inner node
+       of every cap_cmim and leaks each top plate through 19.5 Mohm (doc/failures.rst). The
+       bench's shunt is to be raised or removed, with the stop families and a sweep run again,
+       and a row on the residue error itself (W4). With the leak removed in experiment decks
+       fast still read 1 LSB toward mid-scale at both ends, from the comparator's last
+       decisions, which is not yet found.
+     - Not built yet (``convert_rshunt`` in signoff/pending).
    * - V3
      - The bootstrap pulls its own input 0.4 V down at the end of every track (fast, vin =
        0.95 V), a 0.4 mA kick into the source every microsecond.

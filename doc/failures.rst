@@ -363,6 +363,35 @@ A latch flip inside one step, reported at refp_l
    1 of 9 members, while on the design they stop in none (runs/families.txt), and all 32
    convert runs go through (runs/sweep_chgtol_mid.txt).
 
+Top-plate charge lost to the node shunts
+   At slow and fast the codes leaned toward mid-scale (fast: 996 for 998 at vin = 0.9502 V),
+   and the residue on the top plates before the first two decisions carried an error that
+   followed the input (V2 in doc/design_review.rst). The cause is the convert bench, not the
+   circuit. ngspice puts the rshunt of 10 Gohm on every node, the inner node of each kit
+   cap_cmim too (between its series resistor and the capacitor), so each top plate with its
+   513 unit capacitors sees 19.5 Mohm to ground, about 51 nA/V. During the first decisions at
+   vin = +0.95 V TOPN sits near 0.95 V and TOPP near 0.05 V, so TOPN loses about 49 nA and
+   TOPP 2.4 nA, and the lost charge reads as a gain error. A charge balance of each top plate
+   over the extracted netlist left TOPN 3.31 fC and TOPP 0.54 fC short before the MSB
+   decision, which is +0.44 LSB, and the missing current matched the 19.5 Mohm at three plate
+   voltages (49.0 nA measured against 49.0 nA predicted at 0.954 V, 2.36 against 2.39 nA at
+   0.047 V). The error grows to about 0.7 LSB by the last decisions.
+
+   With rshunt = 1e15, or with each cdac unit as a plain capacitor and the options unchanged,
+   the error fitted on the first two decisions went from +0.81 and -1.05 LSB to -0.10 and
+   -0.15 LSB at fast (vin = +0.95 and -0.95 V), and from +0.61 and -0.84 LSB to -0.21 and
+   -0.02 LSB at typical. Other paths were each 0.1 LSB or less at fast: the off top-plate
+   switch moved 0.07 fC, an ideal input source with no dip moved the error by 0.02 LSB, VCM
+   kicked both plates alike by 9 mV, and the comparator's gate current gave about 0.1 LSB.
+   The plates never went below 0 V (0.049 V at the lowest). These are experiment decks made
+   from the convert deck with its options, at the corners named, not kept in runs/.
+
+   The fix is a larger shunt, or none, in the convert runs, and since the options were chosen
+   on the stop families, the families and a sweep must be run again with it. It is listed as
+   ``convert_rshunt`` in ``signoff/pending`` until then. With the leak removed, fast still
+   converted 997 for 998 and 26 for 25 with the residue on the plates right, so the
+   comparator misjudges residues of 0.5 to 0.7 LSB there; that second effect is not yet found.
+
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
    from 13 to 11.5 um, for 12.9 uA.
