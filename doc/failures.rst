@@ -278,6 +278,12 @@ CPU time of a convert run
    14 % fewer iterations on the same frame, with the same code, and needs the families and
    a sweep before it can be used.
 
+   The latch capacitors spread each comparator flip over several steps, and the CI held to
+   2 cores that followed them took 113.4 minutes, against 98.5 before, with the typical runs
+   at 518 to 601 s of CPU against 445 to 476 s. A sweep shared the other six cores for the
+   first half of that run, and load alone moved the figure by about 10 % before, so the two
+   causes are not yet separated.
+
 Convert runs with the extracted cdac
    The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
    with that netlist in the convert runs the sweep of all 32 runs did not go through at first.

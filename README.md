@@ -30,7 +30,7 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone with an
 empty HOME, held to 2 cores with taskset, which runs `signoff run signoff/sar_adc.toml`) of the
-revision f6354df, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
+revision 556d9aa, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
 extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, convert_lsb and
 cdac bench. The other blocks are schematics, and the model is not built, so no figure comes
 from the model. The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md`
@@ -38,12 +38,12 @@ after a run.
 
 | Row | Limit | Result | Corner | State |
 |---|---|---|---|---|
-| convert_typical | 3 LSB | 0 LSB at 9 of 10 levels and 1 LSB at vin = -0.94824 V (27 for 26), both conversions | typical | met |
-| convert_corners | 3 LSB | 1 LSB at typical and slow, 2 LSB at fast | all | met |
+| convert_typical | 3 LSB | 0 LSB at every level, both conversions | typical | met |
+| convert_corners | 3 LSB | 0 LSB at typical, 1 LSB at slow, 2 LSB at fast | all | met |
 | wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
-| active_power | 180 uW | 45.5 to 49.6 uW | typical | met |
-| powerdown_current | 3 uA | 0.94 uA | fast | met |
-| comparator_delay | 5 ns | 2.87 ns, worst of common modes 0.35 to 0.65 V | slow | met |
+| active_power | 180 uW | 45.5 to 49.7 uW | typical | met |
+| powerdown_current | 3 uA | 0.93 uA | fast | met |
+| comparator_delay | 5 ns | 3.04 ns, worst of common modes 0.35 to 0.65 V | slow | met |
 | comparator_offset | 2.0 mV | 1.61 mV sigma over 30 samples | typical | met |
 | comparator_noise | 500 uV rms | 83 to 144 uV rms (estimate from .noise) | all | met |
 | array_dnl, model_sndr, model_agreement | | model not built | | pending |
@@ -51,11 +51,13 @@ after a run.
 
 Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4
 (doc/architecture.rst). At slow and fast the codes lean toward mid-scale (fast: 28 for an
-ideal 26 at vin = -0.94824 V, 996 for 998 at 0.95020 V), a gain about 0.4 % low whose cause
-has not been found yet. active_uw includes at most 1.4 uW carried by the 10 Gohm node shunts
-of the convert bench (doc/architecture.rst). The planted comparator fault
-(tests/faults/comparator_open_latch.patch) is caught by comparator_hold, and the layout fault
-of the cdac (one p9 unit moved to p8) by the transfer row at 0.90 to 0.91 LSB.
+ideal 26 at vin = -0.94824 V, 996 for 998 at 0.95020 V). Most of that comes from the convert
+bench, whose 10 Gohm node shunt also sits on the inner node of every cap_cmim and leaks each
+top plate through 19.5 Mohm; experiment decks without the leak still read 1 LSB toward
+mid-scale at fast (doc/failures.rst, `convert_rshunt` in `signoff/pending`). active_uw
+includes at most 1.4 uW carried by the same shunts (doc/architecture.rst). The planted
+comparator fault (tests/faults/comparator_open_latch.patch) is caught by comparator_hold, and
+the layout fault of the cdac (one p9 unit moved to p8) by the transfer row at 1.03 to 1.04 LSB.
 
 Project rows, from the same run and from signoff/cdac.toml in the same CI:
 
@@ -66,28 +68,28 @@ Project rows, from the same run and from signoff/cdac.toml in the same CI:
 | sample_boot_settle | 0.5 mV | 0.115 mV (fast, full-scale step) | sample_boot |
 | sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
 | sample_boot_stress | 1.65 V | 1.38 V (fast) | sample_boot |
-| msb_settling | 0.25 LSB | 0.036 LSB (fast, extracted) | cdac_settle |
-| dac_tau | 3.1 ns | 1.51 ns (typical, extracted) | cdac_settle |
-| dac_transfer | 0.2 LSB | 0.148 LSB at codes 512, 511, 134 and 135 (typical, extracted) | cdac_transfer |
-| transfer | 0.2 LSB | 0.138 to 0.153 LSB (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
-| transfer_566 | 0.2 LSB | 0.254 to 0.305 LSB at codes 566 and 567 (extracted), not met and listed in `signoff/pending` | cdac_transfer, signoff/cdac.toml |
+| msb_settling | 0.25 LSB | 0.035 LSB (fast, extracted) | cdac_settle |
+| dac_tau | 3.1 ns | 1.50 ns (typical, extracted) | cdac_settle |
+| dac_transfer | 0.2 LSB | 0.082 LSB at codes 512, 511, 134 and 135 (typical, extracted) | cdac_transfer |
+| transfer | 0.2 LSB | 0.074 to 0.095 LSB (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
+| transfer_566 | 0.2 LSB | 0.043 to 0.069 LSB at codes 566 and 567 (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
 | topswitch_ron | 2 kohm | 0.85 kohm | topswitch, slow |
 | topswitch_leak | 0.5 LSB | 0.0080 LSB | topswitch, fast |
 | vcm_wake_error | 20 mV | 0.88 mV (slow) | vcm_wake |
-| vcm_boost_stress | 1.65 V | 1.49 V (fast) | vcm_wake |
+| vcm_boost_stress | 1.65 V | 1.48 V (fast) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
-The CI run held to 2 cores took 98.5 minutes (5,908 s), inside the 120 minute limit and just
-inside the 100 minutes that leave room for the model's runs and the flow, with six more
-simulations sharing the other cores of the machine. An earlier run of the same circuits
-(6a0b293), with eight more simulations sharing six cores, took 109 minutes, so load alone moves
-the figure by about 10 %. The 32 convert runs of the first took 9,941 s of CPU in all: 445 to
-476 s at typical (two conversions), 233 to 271 s at slow, 218 to 243 s at fast and 239 to
-249 s for the two convert_lsb levels (one conversion each). The typical runs are past the
-300 s budget of one run, and every frame is past the 150 s that would keep the CI near
-100 minutes once the model's runs are added. That stays open as `convert_cpu` in
-`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in which
-the logic's clock path at every CLK edge takes most of the time.
+The CI run held to 2 cores took 113.4 minutes (6,804 s), inside the 120 minute limit but past
+the 100 minutes that leave room for the model's runs and the flow. For its first 51 minutes a
+sweep of eight convert runs shared the other six cores, and for about 45 minutes after that
+two experiment runs did. The previous such run (f6354df, before the latch capacitors and the
+v1 mend, with six simulations on the other cores) took 98.5 minutes. The 32 convert runs took
+11,451 s of CPU in all: 518 to 601 s at typical (two conversions), 265 to 311 s at slow, 239 to
+272 s at fast and 269 to 284 s for the two convert_lsb levels (one conversion each). The
+typical runs are past the 300 s budget of one run, and every frame is past the 150 s that
+would keep the CI near 100 minutes once the model's runs are added. That stays open as
+`convert_cpu` in `signoff/pending`, and doc/failures.rst has the attempts and a profile of one
+frame, in which the logic's clock path at every CLK edge takes most of the time.
 
 ## Running it
 
