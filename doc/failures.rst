@@ -392,8 +392,12 @@ Top-plate charge lost to the node shunts
    The plates never went below 0 V (0.049 V at the lowest). These are experiment decks made
    from the convert deck with its options, at the corners named, not kept in runs/.
 
-   The fix is a larger shunt, or none, in the convert runs, and since the options were chosen
-   on the stop families, the families and a sweep must be run again with it. It is listed as
+   With rshunt = 1e13 in the whole convert run at fast (experiment runs at ea19583, not kept
+   in runs/), the four levels -0.94824, -0.7373, 0.73926 and 0.9502 V went through with codes
+   27, 135, 889 and 997 (ideal 26, 134, 890 and 998), against 28, 135, 889 and 996 in CI, at
+   242 to 251 s of CPU each. The fix is that larger shunt in the convert runs, and since the
+   options were chosen on the stop families, the families and a sweep must be run again
+   with it. It is listed as
    ``convert_rshunt`` in ``signoff/pending`` until then. With the leak removed, fast still
    converted 997 for 998 and 26 for 25 with the residue on the plates right, so the
    comparator misjudges residues of 0.5 to 0.7 LSB there; that second effect is not yet found.
