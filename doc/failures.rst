@@ -395,9 +395,15 @@ Top-plate charge lost to the node shunts
    With rshunt = 1e13 in the whole convert run at fast (experiment runs at ea19583, not kept
    in runs/), the four levels -0.94824, -0.7373, 0.73926 and 0.9502 V went through with codes
    27, 135, 889 and 997 (ideal 26, 134, 890 and 998), against 28, 135, 889 and 996 in CI, at
-   242 to 251 s of CPU each. The fix is that larger shunt in the convert runs, and since the
-   options were chosen on the stop families, the families and a sweep must be run again
-   with it. It is listed as
+   242 to 251 s of CPU each. But the stop families under that setting (family_shunt13 in
+   runs/experiments.toml, experiment runs at db0d0d6, not kept in runs/) lost the operating
+   point in one of the first three members of each typical family at vin = 0.31738 V
+   (header_gate_high, refp_high and refp_high_before), with a singular matrix at the inner
+   node of the VCM divider's rppd resistor, while powerup_slow (27 members) and rppd_slow
+   (9 members) went through. The 10 Gohm shunt had been holding that operating point. The
+   fix is a shunt between the two, such as the 1 Tohm of the sleep bench, or an operating
+   point that no longer leans on it, and since the options were chosen on the stop families,
+   the families and a sweep must be run again with it. It is listed as
    ``convert_rshunt`` in ``signoff/pending`` until then. With the leak removed, fast still
    converted 997 for 998 and 26 for 25 with the residue on the plates right, so the
    comparator misjudges residues of 0.5 to 0.7 LSB there; that second effect is not yet found.
