@@ -400,10 +400,13 @@ Top-plate charge lost to the node shunts
    point in one of the first three members of each typical family at vin = 0.31738 V
    (header_gate_high, refp_high and refp_high_before), with a singular matrix at the inner
    node of the VCM divider's rppd resistor, while powerup_slow (27 members) and rppd_slow
-   (9 members) went through. The 10 Gohm shunt had been holding that operating point. The
-   fix is a shunt between the two, such as the 1 Tohm of the sleep bench, or an operating
-   point that no longer leans on it, and since the options were chosen on the stop families,
-   the families and a sweep must be run again with it. It is listed as
+   (9 members) went through. The 10 Gohm shunt had been holding that operating point. Runs
+   of the same two families to 30 ns, which show the operating point alone, lost it in one
+   of three members under rshunt = 1e13 and in none of nine under rshunt = 1e12
+   (family_shunt12), the 1 Tohm of the sleep bench, which leaves each top plate 1.95 Gohm
+   to ground, a hundredth of today's leak. The fix is that shunt in the convert runs, and
+   since the options were chosen on the stop families, the families and a sweep must be run
+   again with it. It is listed as
    ``convert_rshunt`` in ``signoff/pending`` until then. With the leak removed, fast still
    converted 997 for 998 and 26 for 25 with the residue on the plates right, so the
    comparator misjudges residues of 0.5 to 0.7 LSB there; that second effect is not yet found.
