@@ -44,6 +44,11 @@ if [ "${1:-}" = --pair ]; then
     exit 0
 fi
 
+# A family whose flip is shown under the chosen setting runs under that setting alone
+runs_under() {
+    [ "$1" != "$chosen" ] || [ "$2" = "$chosen" ]
+}
+
 # A patched copy for the families of an experiment
 copy_with() {
     copy=build/families/copy_$1
@@ -64,7 +69,7 @@ echo "$families" | awk 'NF' | sort -k4 -g -r | while read -r line; do
     read -r name _ _ _ _ _ live <<<"$line"
     [ -z "${FAMILIES:-}" ] || [[ " $FAMILIES " == *" $name "* ]] || continue
     for setting in ${FAMILY_RUN:-$@}; do
-        [ "$live" != "$chosen" ] || [ "$setting" = "$chosen" ] || continue
+        runs_under "$live" "$setting" || continue
         echo "$line $setting"
     done
 done | xargs -P "$pair_jobs" -I{} bash "$0" "$jobs" --pair {}
@@ -78,7 +83,7 @@ stopping=0
     while read -r name corner level until members patch live; do
         [ -n "$name" ] || continue
         for setting in "$@"; do
-            [ "$live" != "$chosen" ] || [ "$setting" = "$chosen" ] || continue
+            runs_under "$live" "$setting" || continue
             out=build/families/$setting-$name
             stopped=$(sed -n 's/^stopped = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
             total=$(sed -n 's/^members = //p' "$out"/spec/*/*/command.log 2>/dev/null | head -1)
