@@ -69,18 +69,18 @@ convert-en-late: logic
 	    --at vin=$(LEVEL) | tee runs/convert_en_late.txt
 
 # Short runs around each recorded simulator stop, under today's and the chosen setting
-SETTINGS ?= today chgtol_loose chgtol_mid
+SETTINGS ?= today chgtol_mid shunt12
 families: logic layout
 	bash scripts/families.sh $(JOBS) $(SETTINGS)
 
 # Simulator settings of the convert runs: every candidate at every level and corner
-CANDIDATES ?= chgtol_mid chgtol
+CANDIDATES ?= shunt12 shunt12_tight
 sweep: logic layout
 	for candidate in $(CANDIDATES); do sh scripts/sweep.sh $$candidate $(JOBS); done
 
 # The chosen setting's codes against the tight reference's, run by run
-CHOSEN ?= chgtol_mid
-REFERENCE ?= chgtol
+CHOSEN ?= shunt12
+REFERENCE ?= shunt12_tight
 sweep-compare:
 	bash scripts/compare_codes.sh $(CHOSEN) $(REFERENCE) 2>&1 | tee runs/sweep_compare.txt
 

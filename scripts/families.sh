@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # Stop families under each simulator setting: families.sh JOBS SETTING...
-# CHOSEN names the chosen setting (default chgtol_mid), FAMILY_RUN the settings and
+# CHOSEN names the chosen setting (default shunt12), FAMILY_RUN the settings and
 # FAMILIES the families to run again (default all); the report covers them all.
 set -euo pipefail
-chosen=${CHOSEN:-chgtol_mid}
+chosen=${CHOSEN:-shunt12}
 jobs=$1
 shift
 report=runs/families.txt
@@ -12,20 +12,27 @@ mkdir -p build/families
 # name, corner, level, end of run, members, experiment patch or -, and the setting under
 # which the family must stop in at least one member to show that it still finds its flip
 # (- where another family shows it). Every family must stop in no member under the
-# chosen setting, except one whose flip is shown under the chosen setting itself, which
-# runs under that setting alone: the refp families run on the comparator as it was before
-# its latch capacitors show that the flip the capacitors took away is still there to find.
+# chosen setting. The refp families run on the comparator as it was before its latch
+# capacitors show that the flip the capacitors took away is still there to find: they stop
+# under chgtol_mid, the setting chosen before the node shunt was raised to 1 Tohm.
+# The powerup, rppd and tail families stopped in no member under today's setting once the
+# lean driver and the gated registers came in, so their flips are shown on a copy of the
+# netlist on which their stops were recorded (the _before families).
 families="
-powerup_slow slow -0.94824 25e-9 27 - today
-rppd_slow slow 0.52832 566e-9 9 - today
-tail_lsb_high typical 0.52832 1015e-9 6 - today
-tail_lsb_low typical 0.10645 1965e-9 6 - today
+powerup_slow slow -0.94824 25e-9 27 - -
+rppd_slow slow 0.52832 566e-9 9 - -
+tail_lsb_high typical 0.52832 1015e-9 6 - -
+tail_lsb_low typical 0.10645 1965e-9 6 - -
+powerup_slow_before slow -0.94824 25e-9 27 design_before_lean_driver today
+rppd_slow_before slow 0.52832 566e-9 9 design_before_lean_driver today
+tail_lsb_high_before typical 0.52832 1015e-9 6 design_before_lean_driver today
+tail_lsb_low_before typical 0.10645 1965e-9 6 design_before_lean_driver today
 header_gate_high typical 0.31738 1015e-9 6 header_gate_resistor today
 header_gate_low typical -0.0009766 2015e-9 6 header_gate_resistor today
 refp_high typical 0.31738 965e-9 9 - -
 refp_low typical -0.52637 815e-9 9 - -
-refp_high_before typical 0.31738 965e-9 9 comparator_before_latch_caps $chosen
-refp_low_before typical -0.52637 815e-9 9 comparator_before_latch_caps $chosen
+refp_high_before typical 0.31738 965e-9 9 comparator_before_latch_caps chgtol_mid
+refp_low_before typical -0.52637 815e-9 9 comparator_before_latch_caps chgtol_mid
 "
 
 # Three members at once a family, and as many families at once as the jobs allow
@@ -44,9 +51,10 @@ if [ "${1:-}" = --pair ]; then
     exit 0
 fi
 
-# A family whose flip is shown under the chosen setting runs under that setting alone
+# A family runs under the setting that shows its flip and under the chosen setting, and a
+# family with no flip of its own (-) under every setting named
 runs_under() {
-    [ "$1" != "$chosen" ] || [ "$2" = "$chosen" ]
+    [ "$1" = - ] || [ "$2" = "$1" ] || [ "$2" = "$chosen" ]
 }
 
 # A patched copy for the families of an experiment
@@ -57,6 +65,8 @@ copy_with() {
     git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
     cp -r build/logic build/layout "$copy/build/"
     patch -s -d "$copy" -p1 < "tests/experiments/$1.patch"
+    # the logic and the drawing again where the patch changed them
+    make -s -C "$copy" logic layout >/dev/null
 }
 
 for patch in $(echo "$families" | awk 'NF && $6 != "-" {print $6}' | sort -u); do
