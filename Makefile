@@ -88,7 +88,7 @@ sweep-compare:
 settings-check: logic layout
 	{ signoff sim signoff/sar_adc.toml convert --corner slow --samples 0 -j 2 \
 	      --at vin=$(CHECK_LEVELS) --out build/settings/chosen; \
-	  signoff sim runs/experiments.toml settings_half --corner slow --samples 0 -j 2 \
+	  signoff sim runs/experiments.toml settings_half_shunt12 --corner slow --samples 0 -j 2 \
 	      --at vin=$(CHECK_LEVELS) --out build/settings/half; \
 	  grep -H "^conversion" build/settings/*/spec/*/*/command.log; } 2>&1 | tee runs/settings_check.txt
 

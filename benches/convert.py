@@ -28,8 +28,11 @@ WAKE_LIMIT_LSB = 3
 # Simulator settings of every convert run, chosen on the stop families and the sweep in runs/.
 # Regenerative flips of the comparator latch and of the core's flops at power-up move charges
 # under a few fC, so chgtol = 1e-15 keeps the truncation check on them. Without it such a flip
-# could fall inside one step, where Newton failed (doc/failures.rst).
-OPTIONS = "method=gear reltol=5e-4 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e10 klu"
+# could fall inside one step, where Newton failed (doc/failures.rst). The 1 Tohm node shunt holds
+# the operating point, where the array nodes float behind open switches; it also lands on the
+# inner node of every cap_cmim, so each top plate sees 1.95 Gohm to ground, where 10 Gohm
+# gave 19.5 Mohm and a residue error of up to 1 LSB.
+OPTIONS = "method=gear reltol=5e-4 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e12 klu"
 MAX_STEP = 2e-9
 
 DECK = """\
