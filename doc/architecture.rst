@@ -274,14 +274,14 @@ Simulating the whole macro
 
 The convert bench runs the whole macro on transistors, the logic included, with Gear
 integration, reltol = 5e-4, trtol = 14, abstol = 1e-10, chgtol = 1e-15, the KLU solver, a
-maximum step of 2 ns
-and 10 Gohm from every node to ground (rshunt = 1e10). The shunt is needed for the operating
-point, where every array node floats behind open switches. It carries at most 1.4 uW in active_uw (some 9,400 nodes at no
-more than 1.2 V), which we count against the power budget rather than subtract. The sleep bench
-keeps 1 Tohm, since its figure is a current of about 1 uA. The shunt also sits on the inner node
-of every cap_cmim, so each top plate sees 19.5 Mohm to ground, and the charge it loses over a
-conversion moves the slow and fast codes toward mid-scale by up to 1 LSB (doc/failures.rst,
-``convert_rshunt`` in signoff/pending).
+maximum step of 2 ns and 1 Tohm from every node to ground (rshunt = 1e12), the shunt of the
+sleep bench. The shunt is needed for the operating point, where every array node floats
+behind open switches. It carries at most 0.014 uW in active_uw (some 9,400 nodes at no more
+than 1.2 V), which we count against the power budget rather than subtract. The shunt also
+sits on the inner node of every cap_cmim, so each top plate sees 1.95 Gohm to ground. The
+10 Gohm used before left 19.5 Mohm there, and the charge each plate lost over a conversion
+moved the slow and fast codes toward mid-scale by up to 1 LSB (doc/failures.rst). A shunt of
+10 Tohm lost the operating point in some stop-family members.
 
 CLK and EN reach the macro from 300 ohm drivers over 1 pF of line, so their edges are
 exponential with a 0.3 ns time constant. One Newton failure ends a run of this kit in ngspice
@@ -291,16 +291,25 @@ core's flops while its rail comes up) moves charges of a few fC, which the defau
 10 fC leaves under a fixed truncation floor, so such a flip could fall inside one step and
 Newton failed there. chgtol = 1e-15 keeps the truncation check on them, and reltol = 5e-4
 pays for part of the extra steps. The setting was chosen on families of short perturbed runs
-around every recorded stop (``make families``), where reltol = 1e-3 stopped one member, and
-every convert run of CI goes through with it. It did not hold through every change of the
-step sequence at first: with the drawing of the cdac mended at v1 two typical runs stopped
-(runs/sweep_chgtol_mid_v1_mend.txt), each time as the comparator latch flipped inside one
-step. A 2 x 2 um cap_cmim on each latch node spreads that flip over several steps, and with
-it the two refp families go through in every member, while the same families on the
-comparator as it was before the capacitors still stop in 6 and 1 of 9 (runs/families.txt,
-doc/failures.rst). Four older families no longer stop under today's setting on this drawing, so they
-check nothing (``families_silent`` in signoff/pending). On this drawing all 32 convert runs
-go through with the chosen setting (runs/sweep_chgtol_mid.txt).
+around every recorded stop (``make families``), where reltol = 1e-3 stopped one member. It
+did not hold through every change of the step sequence at first: with the drawing of the
+cdac mended at v1 two typical runs stopped (runs/sweep_chgtol_mid_v1_mend.txt), each time as
+the comparator latch flipped inside one step. A 2 x 2 um cap_cmim on each latch node spreads
+that flip over several steps.
+
+The families run on the design and, where a design change took a stop away, on a copy of
+the netlist on which the stop was recorded (experiment patches in tests/experiments/). Under
+the chosen setting no member of any family stops (runs/families.txt). Under today's setting
+(the default chgtol of 10 fC with the 10 Gohm shunt) the header gate families stop in 4 of 6 members each, and on the
+netlist before the lean driver and the gated registers the power-up, rppd and LSB-tail
+families stop in 8 of 27, 2 of 9 and 2 of 6; the refp families on the comparator before its
+latch capacitors stop in 6 and 1 of 9 under chgtol = 1e-15 with the 10 Gohm shunt. The
+second LSB-tail family (vin = 0.10645 V) stops in no member under today's setting on either
+netlist, so it checks nothing (``families_silent`` in signoff/pending). All 32 convert runs
+go through with the chosen setting (runs/sweep_shunt12.txt), with the same code as the tight
+reference, reltol = 3e-4, in all 42 conversions that both made (runs/sweep_compare.txt). The
+reference lost the operating point in one typical run, which every run finds only by gmin
+stepping; that margin is open (``convert_op`` in signoff/pending, doc/failures.rst).
 The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.

@@ -200,7 +200,7 @@ it was reviewed again by a reviewer who had not worked on it.
        convert, convert_lsb and cdac bench simulates the extracted cdac.
      - Every convert run in CI on the extracted cdac, and ``make families`` and ``make sweep``
        on the drawing with the v1 mend and the latch capacitors (runs/families.txt,
-       runs/sweep_chgtol_mid.txt). The flow's netlist is not built yet.
+       runs/sweep_shunt12.txt). The flow's netlist is not built yet.
    * - U4
      - A cdac fault planted in the schematic only breaks LVS once the cdac is drawn, and a D9
        unit on D8 barely moves the MSB residue.
@@ -242,37 +242,41 @@ reviewer who had not worked on it then checked the repair plan against its budge
        Newton fails. The slow run at vin = -0.94824 V stopped at 15.62 ns on the extracted
        cdac.
      - Blocks the drawn cdac in every run and every repair
-     - chgtol = 1e-15 at reltol = 5e-4 in every convert run, chosen on the stop families and
-       confirmed on all 32 convert runs against the tighter reltol = 3e-4, with the settings
-       check at half of every tolerance and of the maximum step. At reltol = 1e-3 one member
-       of the header gate family stopped at 1961.57 ns (node refp_l), and reltol = 5e-4 took
-       the same member through at 1.2 times its CPU.
+     - chgtol = 1e-15 at reltol = 5e-4 in every convert run, with a 1 Tohm node shunt (V2),
+       chosen on the stop families and confirmed on all 32 convert runs against the tighter
+       reltol = 3e-4, with the settings check at half of every tolerance and of the maximum
+       step. At reltol = 1e-3 one member of the header gate family stopped at 1961.57 ns
+       (node refp_l), and reltol = 5e-4 took the same member through at 1.2 times its CPU.
      - Every convert run in CI. On the drawing mended at v1 without latch capacitors the
        sweep stopped two typical runs at refp_l (runs/sweep_chgtol_mid_v1_mend.txt), as the
        comparator latch flipped inside one step. With a 2 x 2 um cap_cmim on each latch node
        ``make families`` finds no member that stops under the chosen setting, the two refp
        families stop in 6 and 1 of 9 members on the comparator as it was before the
-       capacitors (runs/families.txt), and ``make sweep`` takes all 32 convert runs through
-       (runs/sweep_chgtol_mid.txt). ``make settings-check`` is in runs/settings_check.txt and
-       ``make sweep-compare`` against reltol = 3e-4 in runs/sweep_compare.txt.
+       capacitors under chgtol = 1e-15 with the 10 Gohm shunt (runs/families.txt), and
+       ``make sweep`` takes all 32 convert runs through (runs/sweep_shunt12.txt).
+       ``make settings-check`` is in runs/settings_check.txt and ``make sweep-compare``
+       against reltol = 3e-4 in runs/sweep_compare.txt.
    * - V2
      - At slow and fast the codes lean toward mid-scale (fast: 28 for 26, 996 for 998), from
        a residue error proportional to the input that the last decisions cancel at typical
        only.
      - Blocks model_agreement at fast
-     - The path is the convert bench's rshunt of 10 Gohm, which also sits on the inner node
-       of every cap_cmim and leaks each top plate through 19.5 Mohm (doc/failures.rst). The
-       bench's shunt is to be raised or removed, with the stop families and a sweep run again,
-       and a row on the residue error itself (W4). With the leak removed in experiment decks
-       fast still read 1 LSB toward mid-scale at both ends, from the comparator's last
-       decisions, which is not yet found.
-     - Not built yet (``convert_rshunt`` in signoff/pending).
+     - Most of the path was the convert bench's rshunt of 10 Gohm, which also sits on the
+       inner node of every cap_cmim and leaked each top plate through 19.5 Mohm
+       (doc/failures.rst). The convert runs now shunt every node through 1 Tohm, chosen on
+       the stop families and a sweep. With the leak removed in experiment decks fast still
+       read 1 LSB toward mid-scale at both ends, from the comparator's last decisions, which
+       is not yet found.
+     - The shunt: runs/families.txt, runs/sweep_shunt12.txt and every convert run in CI. The
+       residue-error row (W4) and the comparator's share are not built yet
+       (``residue_error`` in signoff/pending).
    * - V3
      - The bootstrap pulls its own input 0.4 V down at the end of every track (fast, vin =
        0.95 V), a 0.4 mA kick into the source every microsecond.
      - Disturbs the source, forward-biases the input junctions at 125 C
      - Not built yet. VIN is to be broken from boot_bottom before it is discharged.
-     - Not built yet, to be a row on the input dip in the sample_boot bench.
+     - Not built yet, to be a row on the input dip in the sample_boot bench (``input_kick``
+       in signoff/pending).
    * - V4
      - A frame cost about 235 s of CPU, spent at every clock edge in the logic and the
        drivers, so CI did not fit a 2-core machine.
@@ -305,7 +309,9 @@ reviewer who had not worked on it then checked the repair plan against its budge
        currents, so its codes are compared with the tight reference (chgtol = 1e-15 at
        reltol = 3e-4) run by run over the whole sweep.
      - ``make settings-check`` (runs/settings_check.txt) and ``make sweep-compare``
-       (runs/sweep_compare.txt), both on the drawing with the latch capacitors.
+       (runs/sweep_compare.txt), both on the drawing with the latch capacitors. The
+       reference lost its operating point in one typical run, so two of the 44 conversions
+       have no reference code (``convert_op`` in signoff/pending).
    * - W2
      - The CPU target did not fit the 2-core limit once the model's runs are added, and load
        alone moves the figure by 15 %.
@@ -327,7 +333,7 @@ reviewer who had not worked on it then checked the repair plan against its budge
      - Hides the fault
      - A row on the residue error itself (the fitted error before the first two CMP_CLK
        edges at vin = +0.95 and -0.95 V, at most 0.25 LSB at every corner).
-     - Not built yet, with V2.
+     - Not built yet, with V2 (``residue_error`` in signoff/pending).
    * - W5
      - One stop case stops reproducing after the first netlist change.
      - Hides the stops
@@ -336,7 +342,10 @@ reviewer who had not worked on it then checked the repair plan against its budge
        today's setting and never under the chosen one. ``make families`` reports a family
        that no longer stops under today's setting and exits with an error. A stop that a
        design change took away (the refp stops, taken away by the latch capacitors) is run
-       also on a copy of the design as it was before the change, where it must still stop.
+       also on a copy of the design as it was before the change, where it must still stop:
+       the refp stops on the comparator before its latch capacitors, and the power-up, rppd
+       and LSB-tail stops on the netlist before the lean driver and the gated registers.
      - ``make families``, recorded for each netlist in runs/ (runs/families.txt for this
-       drawing). Four of the older families no longer stop under today's setting on this
-       drawing, so they check nothing (``families_silent`` in signoff/pending).
+       drawing). One family, the LSB tail at vin = 0.10645 V, stops in no member under
+       today's setting on either netlist, so it checks nothing (``families_silent`` in
+       signoff/pending).

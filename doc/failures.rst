@@ -404,12 +404,32 @@ Top-plate charge lost to the node shunts
    of the same two families to 30 ns, which show the operating point alone, lost it in one
    of three members under rshunt = 1e13 and in none of nine under rshunt = 1e12
    (family_shunt12), the 1 Tohm of the sleep bench, which leaves each top plate 1.95 Gohm
-   to ground, a hundredth of today's leak. The fix is that shunt in the convert runs, and
-   since the options were chosen on the stop families, the families and a sweep must be run
-   again with it. It is listed as
-   ``convert_rshunt`` in ``signoff/pending`` until then. With the leak removed, fast still
-   converted 997 for 998 and 26 for 25 with the residue on the plates right, so the
-   comparator misjudges residues of 0.5 to 0.7 LSB there; that second effect is not yet found.
+   to ground, a hundredth of the leak under 10 Gohm. The convert runs now use that shunt. Under it
+   no member of any stop family stops (runs/families.txt), all 32 convert runs go through
+   (runs/sweep_shunt12.txt) with the same code as at reltol = 3e-4 in all 42 conversions
+   that both made (runs/sweep_compare.txt; the next entry gives the missing run), and half of every tolerance gives the same codes and wake at
+   slow (runs/settings_check.txt). In that sweep the codes at slow are exact at every level, where up to 1 LSB
+   was off before, and at fast 27 for 26, 135 for 134, 889 for 890 and 997 for 998, where up
+   to 2 LSB was off. With the leak removed, fast still
+   converted 997 for 998 and 26 for 25 in the experiment decks with the residue on the
+   plates right, so the comparator misjudges residues of 0.5 to 0.7 LSB there; that second
+   effect is not yet found.
+
+Operating point under the 1 Tohm shunt
+   The operating point of every convert run is found only by gmin stepping: Newton from zero
+   fails in every run. Under the chosen setting dynamic gmin stepping finds it in all 32 runs
+   of the sweep and in all 162 members of the stop families. The tight reference (reltol =
+   3e-4, the same 1 Tohm shunt) needed the transient operating point in two of its 32 runs,
+   and in the typical run at vin = -0.31543 V that failed too (runs/sweep_shunt12_tight.txt):
+   gmin stepping, source stepping and the transient operating point all diverged, with a
+   singular matrix at a PMOS gate of sar_wake and the run ending at node refp_l. A run to
+   1 ns shows it in 23 s of CPU. At that level reltol = 5e-4 and 4e-4 find the point (the
+   second only by the transient operating point) and 3e-4 and 2e-4 do not; a 100 Gohm shunt
+   finds it by gmin stepping. Under the 10 Gohm shunt no run of either sweep needed more
+   than gmin stepping. So the chosen setting reaches the point with little margin, and a
+   netlist change may lose it. A pull-down on VCM while EN is low did not help (experiment
+   deck, not kept). The cause is not yet found; the shortest run above is to be bisected by
+   block. Listed as ``convert_op`` in ``signoff/pending``.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
