@@ -427,9 +427,12 @@ Operating point under the 1 Tohm shunt
    second only by the transient operating point) and 3e-4 and 2e-4 do not; a 100 Gohm shunt
    finds it by gmin stepping. Under the 10 Gohm shunt no run of either sweep needed more
    than gmin stepping. So the chosen setting reaches the point with little margin, and a
-   netlist change may lose it. A pull-down on VCM while EN is low did not help (experiment
-   deck, not kept). The cause is not yet found; the shortest run above is to be bisected by
-   block. Listed as ``convert_op`` in ``signoff/pending``.
+   netlist change may lose it. A pull-down on VCM while EN is low did not help. The bench
+   starts VCM, both top plates and the comparator's output latch from initial conditions
+   (.ic, as after a long sleep), and the point is lost only with VCM and both top plates held
+   at 0 V together: without any .ic, or with the .ic on VCM or on the top plates alone, the
+   same run at reltol = 3e-4 finds it (experiment decks at this level, not kept). The cause
+   behind that is not yet found. Listed as ``convert_op`` in ``signoff/pending``.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
