@@ -282,7 +282,10 @@ CPU time of a convert run
    2 cores that followed them took 113.4 minutes, against 98.5 before, with the typical runs
    at 518 to 601 s of CPU against 445 to 476 s. A sweep shared the other six cores for the
    first half of that run, and load alone moved the figure by about 10 % before, so the two
-   causes are not yet separated.
+   causes are not yet separated. With the 1 Tohm node shunt ("Top-plate charge lost to the
+   node shunts" below) the CI
+   held to 2 cores took 102.3 minutes at f3ba418, with the typical runs at 444 to 551 s and
+   other runs on the other six cores for its first 55 minutes.
 
 Convert runs with the extracted cdac
    The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but

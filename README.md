@@ -30,7 +30,7 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone with an
 empty HOME, held to 2 cores with taskset, which runs `signoff run signoff/sar_adc.toml`) of the
-revision 556d9aa, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
+revision f3ba418, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
 extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, convert_lsb and
 cdac bench. The other blocks are schematics, and the model is not built, so no figure comes
 from the model. The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md`
@@ -38,10 +38,10 @@ after a run.
 
 | Row | Limit | Result | Corner | State |
 |---|---|---|---|---|
-| convert_typical | 3 LSB | 0 LSB at every level, both conversions | typical | met |
-| convert_corners | 3 LSB | 0 LSB at typical, 1 LSB at slow, 2 LSB at fast | all | met |
+| convert_typical | 3 LSB | 1 LSB (999 for 998 at vin = 0.9502 V in the first conversion), 0 LSB at every other level and conversion | typical | met |
+| convert_corners | 3 LSB | 1 LSB at typical, 0 LSB at slow, 1 LSB at fast | all | met |
 | wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
-| active_power | 180 uW | 45.5 to 49.7 uW | typical | met |
+| active_power | 180 uW | 45.3 to 49.5 uW | typical | met |
 | powerdown_current | 3 uA | 0.93 uA | fast | met |
 | comparator_delay | 5 ns | 3.04 ns, worst of common modes 0.35 to 0.65 V | slow | met |
 | comparator_offset | 2.0 mV | 1.61 mV sigma over 30 samples | typical | met |
@@ -49,13 +49,14 @@ after a run.
 | array_dnl, model_sndr, model_agreement | | model not built | | pending |
 | logic_bench, logic_reset, flow rows | | not built | | pending |
 
-Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4
-(doc/architecture.rst). At slow and fast the codes lean toward mid-scale (fast: 28 for an
-ideal 26 at vin = -0.94824 V, 996 for 998 at 0.95020 V). Most of that comes from the convert
-bench, whose 10 Gohm node shunt also sits on the inner node of every cap_cmim and leaks each
-top plate through 19.5 Mohm; experiment decks without the leak still read 1 LSB toward
-mid-scale at fast (doc/failures.rst, `convert_rshunt` in `signoff/pending`). active_uw
-includes at most 1.4 uW carried by the same shunts (doc/architecture.rst). The planted
+Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4 and a
+1 Tohm node shunt (doc/architecture.rst). The 10 Gohm shunt used before also sat on the inner
+node of every cap_cmim and leaked each top plate through 19.5 Mohm, which moved the slow and
+fast codes toward mid-scale by up to 2 LSB; with 1 Tohm the slow codes are exact and the fast
+ones lean by 1 LSB at the four outer levels (27 for 26, 135 for 134, 889 for 890, 997 for
+998), which experiment decks trace to the comparator's last decisions (doc/failures.rst,
+`residue_error` in `signoff/pending`). active_uw includes at most 0.014 uW carried by the
+shunts. The planted
 comparator fault (tests/faults/comparator_open_latch.patch) is caught by comparator_hold, and
 the layout fault of the cdac (one p9 unit moved to p8) by the transfer row at 1.03 to 1.04 LSB.
 
@@ -79,17 +80,17 @@ Project rows, from the same run and from signoff/cdac.toml in the same CI:
 | vcm_boost_stress | 1.65 V | 1.48 V (fast) | vcm_wake |
 | vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
 
-The CI run held to 2 cores took 113.4 minutes (6,804 s), inside the 120 minute limit but past
-the 100 minutes that leave room for the model's runs and the flow. For its first 51 minutes a
-sweep of eight convert runs shared the other six cores, and for about 45 minutes after that
-two experiment runs did. The previous such run (f6354df, before the latch capacitors and the
-v1 mend, with six simulations on the other cores) took 98.5 minutes. The 32 convert runs took
-11,451 s of CPU in all: 518 to 601 s at typical (two conversions), 265 to 311 s at slow, 239 to
-272 s at fast and 269 to 284 s for the two convert_lsb levels (one conversion each). The
-typical runs are past the 300 s budget of one run, and every frame is past the 150 s that
-would keep the CI near 100 minutes once the model's runs are added. That stays open as
-`convert_cpu` in `signoff/pending`, and doc/failures.rst has the attempts and a profile of one
-frame, in which the logic's clock path at every CLK edge takes most of the time.
+The CI run held to 2 cores took 102.3 minutes (6,138 s), inside the 120 minute limit but past
+the 100 minutes that leave room for the model's runs and the flow. For its first 55 minutes
+two sweeps of three convert runs each and two runs of the settings check shared the other six
+cores. The previous such run (556d9aa, with the 10 Gohm shunt and a sweep on the other cores
+for its first 51 minutes) took 113.4 minutes. The 32 convert runs took 10,395 s of CPU in all:
+444 to 551 s at typical (two conversions), 251 to 277 s at slow, 214 to 240 s at fast and 221
+to 231 s for the two convert_lsb levels (one conversion each). The typical runs are past the
+300 s budget of one run, and every frame is past the 150 s that would keep the CI near 100
+minutes once the model's runs are added. That stays open as `convert_cpu` in
+`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in which
+the logic's clock path at every CLK edge takes most of the time.
 
 ## Running it
 
