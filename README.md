@@ -51,8 +51,8 @@ after a run.
 
 Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4 and a
 1 Tohm node shunt (doc/architecture.rst). The 10 Gohm shunt used before also sat on the inner
-node of every cap_cmim and leaked each top plate through 19.5 Mohm, which moved the slow and
-fast codes toward mid-scale by up to 2 LSB; with 1 Tohm the slow codes are exact and the fast
+node of every cap_cmim and leaked each top plate through 19.5 Mohm, and with it the slow and
+fast codes leaned toward mid-scale by up to 2 LSB; with 1 Tohm the slow codes are exact and the fast
 ones lean by 1 LSB at the four outer levels (27 for 26, 135 for 134, 889 for 890, 997 for
 998), which experiment decks trace to the comparator's last decisions (doc/failures.rst,
 `residue_error` in `signoff/pending`). active_uw includes at most 0.014 uW carried by the
