@@ -435,7 +435,12 @@ Operating point under the 1 Tohm shunt
    (.ic, as after a long sleep), and the point is lost only with VCM and both top plates held
    at 0 V together: without any .ic, or with the .ic on VCM or on the top plates alone, the
    same run at reltol = 3e-4 finds it (experiment decks at this level, not kept). The cause
-   behind that is not yet found. Listed as ``convert_op`` in ``signoff/pending``.
+   behind that is not yet found. With VDDA, VDDD and REFP ramped from 0 V over 5 ns and no
+   .ic on VCM and the top plates, as at power-on, the same run to 11 ns found the point at
+   reltol = 3e-4 and 2e-4, with or without the .ic on the comparator's latch (experiment
+   decks). That start is the candidate mend; since it changes every run's step sequence, it
+   needs the families and a sweep before it is taken. Listed as ``convert_op`` in
+   ``signoff/pending``.
 
 REFP current of the divider
    The rhigh divider drew 11.4 uA at typical, under its 12 uA design value. It was shortened
