@@ -58,7 +58,7 @@ convert-typical: logic layout
 	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL)
 
 # Recorded runs outside CI; results go to runs/
-sleep-no-header: logic
+sleep-no-header: logic layout
 	sh scripts/experiment.sh tests/experiments/no_header.patch sleep fast | tee runs/sleep_no_header.txt
 
 step: logic

@@ -57,20 +57,9 @@ runs_under() {
     [ "$1" = - ] || [ "$2" = "$1" ] || [ "$2" = "$chosen" ]
 }
 
-# A patched copy for the families of an experiment
-copy_with() {
-    copy=build/families/copy_$1
-    rm -rf "$copy"
-    mkdir -p "$copy/build"
-    git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
-    cp -r build/logic build/layout "$copy/build/"
-    patch -s -d "$copy" -p1 < "tests/experiments/$1.patch"
-    # the logic and the drawing again where the patch changed them
-    make -s -C "$copy" logic layout >/dev/null
-}
-
+# A patched copy for the families of each experiment
 for patch in $(echo "$families" | awk 'NF && $6 != "-" {print $6}' | sort -u); do
-    copy_with "$patch"
+    sh scripts/patched_copy.sh "build/families/copy_$patch" "tests/experiments/$patch.patch"
 done
 
 # Every family under every setting, longest first; FAMILY_RUN may name the settings to run

@@ -1,0 +1,12 @@
+#!/bin/sh
+# A copy of the project with one experiment patch applied, and its logic and drawing built
+# again where the patch changed them: patched_copy.sh COPY PATCH
+set -eu
+copy=$1
+patch_file=$2
+rm -rf "$copy"
+mkdir -p "$copy/build"
+git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
+cp -r build/logic build/layout "$copy/build/"
+patch -s -d "$copy" -p1 < "$patch_file"
+make -s -C "$copy" logic layout >/dev/null
