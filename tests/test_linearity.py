@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from garbling import KINDS, garble
 from ratio_sar.linearity import LinearityError, ramp_linearity, worst
 
 BITS = 10
@@ -136,34 +137,25 @@ def test_missing_record_fails(codes):
         ramp_linearity(codes)
 
 
-def garbled(kind):
-    codes = ramp_from_widths(ideal_widths())
-    if kind == "above full scale":
-        codes[-1] = CODES
-    elif kind == "negative":
-        codes[0] = -1
-    elif kind == "fraction":
-        codes = codes.astype(float)
-        codes[5000] += 0.5
-    elif kind == "nan":
-        codes = codes.astype(float)
-        codes[5000] = np.nan
-    elif kind == "text":
-        codes = codes.astype(str)
-    elif kind == "short":
-        codes = codes[:: SAMPLES_PER_CODE // 4]
-    elif kind == "starts inside":
-        codes = codes[codes > 0]
-    elif kind == "stops inside":
-        codes = codes[codes < CODES - 1]
-    return codes
-
-
-@pytest.mark.parametrize("kind", ["above full scale", "negative", "fraction", "nan", "text",
-                                  "short", "starts inside", "stops inside"])
+@pytest.mark.parametrize("kind", KINDS)
 def test_garbled_record_fails(kind):
     with pytest.raises(LinearityError):
-        ramp_linearity(garbled(kind))
+        ramp_linearity(garble(ramp_from_widths(ideal_widths()), kind, index=5000))
+
+
+def cut(kind):
+    codes = ramp_from_widths(ideal_widths())
+    if kind == "short":
+        return codes[:: SAMPLES_PER_CODE // 4]
+    if kind == "starts inside":
+        return codes[codes > 0]
+    return codes[codes < CODES - 1]
+
+
+@pytest.mark.parametrize("kind", ["short", "starts inside", "stops inside"])
+def test_cut_record_fails(kind):
+    with pytest.raises(LinearityError):
+        ramp_linearity(cut(kind))
 
 
 def test_whole_float_codes_are_accepted():

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from garbling import KINDS, garble
 from ratio_sar.spectrum import SpectrumError, coherent_cycles, tone_figures
 
 BITS = 10
@@ -123,33 +124,24 @@ def test_clipped_tone_fails():
         tone_figures(quantize(sine(cycles, 500) + 20), cycles)
 
 
-def garbled(kind):
-    cycles = coherent_cycles(LENGTH, 0.49)
-    codes = tone(cycles)
-    if kind == "not a power of 2":
-        codes = codes[:4000]
-    elif kind == "too short":
-        codes = codes[:128]
-    elif kind == "above full scale":
-        codes[10] = CODES
-    elif kind == "negative":
-        codes[10] = -3
-    elif kind == "nan":
-        codes = codes.astype(float)
-        codes[10] = np.nan
-    elif kind == "text":
-        codes = codes.astype(str)
-    elif kind == "two rows":
-        codes = codes.reshape(2, -1)
-    return codes, cycles
-
-
-@pytest.mark.parametrize("kind", ["not a power of 2", "too short", "above full scale",
-                                  "negative", "nan", "text", "two rows"])
+@pytest.mark.parametrize("kind", KINDS)
 def test_garbled_record_fails(kind):
-    codes, cycles = garbled(kind)
+    cycles = coherent_cycles(LENGTH, 0.49)
     with pytest.raises(SpectrumError):
-        tone_figures(codes, cycles)
+        tone_figures(garble(tone(cycles), kind), cycles)
+
+
+@pytest.mark.parametrize("length", [4000, 128])
+def test_wrong_length_fails(length):
+    cycles = coherent_cycles(LENGTH, 0.49)
+    with pytest.raises(SpectrumError, match="power of 2"):
+        tone_figures(tone(cycles)[:length], cycles)
+
+
+def test_two_rows_fail():
+    cycles = coherent_cycles(LENGTH, 0.49)
+    with pytest.raises(SpectrumError):
+        tone_figures(tone(cycles).reshape(2, -1), cycles)
 
 
 @pytest.mark.parametrize("codes, cycles", [(None, 2007), ([], 2007), ("record", 2007)])
