@@ -9,33 +9,7 @@ Comparator testbench
 * KLU breaks .noise
 .options sparse method=gear reltol=1e-4
 
-* supplies
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-
-* DAC top plates, 3.3 pF each, biased through 10 Mohm (33 us, far longer than a run)
-Vsp srcp 0 {vcm+vdiff/2}
-Vsn srcn 0 {vcm-vdiff/2}
-Ctp srcp inp 3.3p
-Ctn srcn inn 3.3p
-Rbp srcp inp 10Meg
-Rbn srcn inn 10Meg
-
-* clock, as from the SAR logic
-Vck ckin 0 pulse(0 {vdd} 2n 1n 1n 24n 50n)
-Xbuf clk ckin vddd 0 sg13g2_buf_2
-
-Xdut inp inn clk outp outn vdda 0 comparator
-
-* logic inputs, sampled on CLK falling
-Cwp outp 0 10f
-Cwn outn 0 10f
-Xinv clkn clk vddd 0 sg13g2_inv_1
-Xffp qp qpn clkn outp vddd vddd 0 sg13g2_dfrbp_1
-Xffn qn qnn clkn outn vddd vddd 0 sg13g2_dfrbp_1
-
-* Start from the opposite decision, so the first decision moves OUTP.
-.ic v(outp)=0 v(outn)={vdd}
+.include comparator_fixture.sp
 
 * Preamp copy for .noise, at its operating point halfway through integration
 * (DP and DN fall from VDD to about VDD/2 before the latch takes over). DP and DN
@@ -66,24 +40,9 @@ foreach cm 0 0.35 0.65
     alterparam vcm = $cm
   end
 
-  * trip point: binary search over +-12.8 mV in 0.1 mV steps
-  set lo = -12.8e-3
-  set hi = 12.8e-3
-  repeat 8
-    let mid_value = ($lo + $hi) / 2
-    set mid = "$&mid_value"
-    alterparam vdiff = $mid
-    reset
-    tran 20p 9n
-    meas tran outp_end find v(outp) at=8.5n
-    meas tran outn_end find v(outn) at=8.5n
-    if outp_end > outn_end
-      set hi = "$mid"
-    else
-      set lo = "$mid"
-    end
-  end
-  let trip = ($lo + $hi) / 2
+  * trip point, to 0.1 mV
+  set trip_steps = 8
+.include comparator_trip.sp
   let offset_mv = trip * 1e3
   set offset = "$&offset_mv"
 
