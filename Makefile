@@ -22,7 +22,8 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png clean
+	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png \
+	datasheet-plots datasheet-comparator datasheet-wake datasheet-model clean
 
 all: logic
 
@@ -124,6 +125,24 @@ layout-check: layout
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png
+
+# Datasheet curves in doc/, each drawn from the run just made (make -j 2 runs them side by side)
+DATASHEET := build/datasheet
+datasheet-plots: datasheet-comparator datasheet-wake datasheet-model
+
+datasheet-comparator:
+	signoff sim runs/datasheet.toml comparator_overdrive --corner slow --samples 0 -j 1 \
+	    --out $(DATASHEET)/comparator
+	python3 scripts/datasheet_plots.py comparator $(DATASHEET)/comparator doc/comparator_delay.png
+
+datasheet-wake: logic layout
+	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL) \
+	    --out $(DATASHEET)/wake
+	python3 scripts/datasheet_plots.py wake $(DATASHEET)/wake doc/wake_sequence.png
+
+datasheet-model: logic layout
+	signoff sim $(CONFIG) model --corner typical --samples 0 -j 1 --out $(DATASHEET)/model
+	python3 scripts/datasheet_plots.py model $(DATASHEET)/model doc/model
 
 clean:
 	rm -rf build
