@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# Average samples a code that a ramp record needs before widths mean anything
+# Samples a code, on average over codes 1 to 2**bits - 2, that a ramp needs
 MIN_SAMPLES_PER_CODE = 16
 
 
@@ -67,10 +67,6 @@ def ramp_linearity(codes, bits=10):
     """
     record = check_codes(codes, bits)
     top = 2**bits - 1
-    needed = MIN_SAMPLES_PER_CODE * 2**bits
-    if record.size < needed:
-        raise LinearityError(f"{record.size} samples are too few for {bits} bits "
-                             f"(at least {needed})")
     if record[0] != 0 or record[-1] != top:
         raise LinearityError(f"the ramp runs from code {record[0]} to {record[-1]}, "
                              f"not from 0 to {top}")
@@ -85,9 +81,10 @@ def ramp_linearity(codes, bits=10):
                              f"({falls.size} falls in all)")
 
     widths = np.bincount(record, minlength=top + 1)[1:top].astype(float)
-    if widths.sum() == 0:
-        raise LinearityError(f"the ramp jumps from code 0 to {top} with nothing between")
     lsb = widths.sum() / widths.size
+    if lsb < MIN_SAMPLES_PER_CODE:
+        raise LinearityError(f"the ramp holds {lsb:.1f} samples a code, too few for {bits} bits "
+                             f"(at least {MIN_SAMPLES_PER_CODE})")
     dnl = widths / lsb - 1
     inl = np.cumsum(dnl)
     return Linearity(dnl=dnl, inl=inl, worst_dnl=worst(dnl), worst_inl=worst(inl))

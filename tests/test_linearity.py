@@ -158,6 +158,12 @@ def test_cut_record_fails(kind):
         ramp_linearity(cut(kind))
 
 
+def test_sixteen_samples_a_code_are_enough_and_fifteen_are_not():
+    ramp_linearity(ramp_from_widths(np.full(CODES - 2, 16), end_samples=1))
+    with pytest.raises(LinearityError, match="too few"):
+        ramp_linearity(ramp_from_widths(np.full(CODES - 2, 15), end_samples=1000))
+
+
 def test_whole_float_codes_are_accepted():
     codes = ramp_from_widths(ideal_widths()).astype(float)
     assert ramp_linearity(codes).worst_dnl == pytest.approx(0, abs=1e-12)
