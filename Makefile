@@ -126,8 +126,13 @@ layout-check: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png
 
-# Datasheet curves in doc/, each drawn from the run just made (make -j 2 runs them side by side)
+# Datasheet curves in doc/, each drawn from the run just made (make -j 2 runs them side by side).
+# A convert or model run still draws its curve when one of its rows is unmet or unmeasured, and
+# the plot script fails on a run that did not go through.
 DATASHEET := build/datasheet
+SIM_UNMET_OK = signoff sim $(1); status=$$?; \
+	if [ $$status -eq 1 ]; then echo "datasheet-plots: a row is unmet or unmeasured (see above)"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
 datasheet-plots: datasheet-comparator datasheet-wake datasheet-model
 
 datasheet-comparator:
@@ -136,12 +141,12 @@ datasheet-comparator:
 	python3 scripts/datasheet_plots.py comparator $(DATASHEET)/comparator doc/comparator_delay.png
 
 datasheet-wake: logic layout
-	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL) \
-	    --out $(DATASHEET)/wake
+	$(call SIM_UNMET_OK,$(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL) \
+	    --out $(DATASHEET)/wake)
 	python3 scripts/datasheet_plots.py wake $(DATASHEET)/wake doc/wake_sequence.png
 
 datasheet-model: logic layout
-	signoff sim $(CONFIG) model --corner typical --samples 0 -j 1 --out $(DATASHEET)/model
+	$(call SIM_UNMET_OK,$(CONFIG) model --corner typical --samples 0 -j 1 --out $(DATASHEET)/model)
 	python3 scripts/datasheet_plots.py model $(DATASHEET)/model doc/model
 
 clean:

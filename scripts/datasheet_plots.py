@@ -40,12 +40,17 @@ class PlotError(Exception):
 
 # Run folders and records
 
-def run_folder(out, bench):
-    """The one run folder of bench under a signoff sim --out folder."""
+def run_folder(out, bench, figure):
+    """The one run folder of bench under a signoff sim --out folder, once the run has printed
+    figure, which a bench prints only when its simulation went through."""
     folders = sorted(path for path in (pathlib.Path(out) / "spec" / bench).glob("*")
                      if path.is_dir())
     if len(folders) != 1:
         raise PlotError(f"{out} holds {len(folders)} run folders of {bench}, not one")
+    logs = [log for log in ("command.log", "run.log") if (folders[0] / log).exists()]
+    if not logs or not figures(folders[0] / logs[0], figure):
+        raise PlotError(f"the {bench} run in {folders[0]} printed no {figure}, so it did not "
+                        "go through")
     return folders[0]
 
 
@@ -106,10 +111,8 @@ def save(figure, title, source, png):
 
 
 def comparator(out, png):
-    folder = run_folder(out, "comparator_overdrive")
+    folder = run_folder(out, "comparator_overdrive", r"delay_ns_cm\d+_uv\d+")
     delays = figures(folder / "run.log", r"delay_ns_cm\d+_uv\d+")
-    if not delays:
-        raise PlotError(f"{folder}/run.log holds no delay_ns_cm*_uv* figure")
     curves = {}
     for name, value in delays.items():
         common_mode, microvolts = map(int, re.findall(r"\d+", name))
@@ -137,7 +140,7 @@ def comparator(out, png):
 
 
 def wake(out, png):
-    folder = run_folder(out, "convert")
+    folder = run_folder(out, "convert", "code_error_lsb")
     try:
         deck = (folder / "convert.sp").read_text()
         vin, vdd, vref = (float(re.search(pattern, deck, re.M).group(1)) for pattern in
@@ -242,7 +245,7 @@ def ideal_codes(vin):
 
 
 def model(out, prefix):
-    folder = run_folder(out, "model")
+    folder = run_folder(out, "model", "sndr_db")
     record = read_record(folder / "model_record.npz")
     source = model_source(record)
     codes = np.arange(1, 2**BITS - 1)
