@@ -22,7 +22,8 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png clean
+	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png \
+	flow flow-netlists clean
 
 all: logic
 
@@ -40,6 +41,22 @@ $(LOGIC)/sar_wake.sp: $(LOGIC)/sar_wake.json scripts/netlist_spice.py
 $(LOGIC)/sar_core.sp: $(LOGIC)/sar_core.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(KIT_SPICE) $@ --ports "$(CORE_PORTS)" \
 	    --buffer gclk=sg13g2_buf_8 --buffer rst_n=sg13g2_buf_4
+
+# The stock flow on both blocks, and its final netlists as SPICE for the transistor runs.
+# write_verilog leaves the physical-only cells (fill, tap, decap) out of 6_final.v.
+FLOW := build/flow
+PORTS_sar_wake := $(WAKE_PORTS)
+PORTS_sar_core := $(CORE_PORTS)
+
+flow: logic
+	python3 benches/flow.py
+
+flow-netlists: $(FLOW)/sar_wake.sp $(FLOW)/sar_core.sp
+
+.SECONDEXPANSION:
+$(FLOW)/%.sp: $$(FLOW)/$$*/results/ihp-sg13g2/$$*/base/6_final.v scripts/netlist_spice.py
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -top $*; write_json $(FLOW)/$*.json"
+	python3 scripts/netlist_spice.py $(FLOW)/$*.json $(KIT_SPICE) $@ --ports "$(PORTS_$*)"
 
 test: pytest layout-check signoff
 
