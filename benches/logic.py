@@ -72,14 +72,15 @@ def main():
         defines.append(f"-DSDF_{block.split('_')[1].upper()}=\"{sdf}\"")
 
     rtl = [ROOT / "rtl" / f"{block}.sv" for block in BLOCKS]
+    pair = ROOT / "benches" / "logic_pair.sv"
     bench = ROOT / "benches" / "logic_tb.sv"
     reset_bench = ROOT / "benches" / "logic_reset_tb.sv"
     try:
-        rtl_failures = read_count(simulate("rtl", bench, [*rtl, *models], folder), "failures")
+        rtl_failures = read_count(simulate("rtl", bench, [pair, *rtl, *models], folder), "failures")
         netlist_failures = read_count(
-            simulate("netlist", bench, [*netlists, *models], folder, defines), "failures")
+            simulate("netlist", bench, [pair, *netlists, *models], folder, defines), "failures")
         unknown = read_count(
-            simulate("reset", reset_bench, [*netlists, *models], folder, defines), "unknown_outputs")
+            simulate("reset", reset_bench, [pair, *netlists, *models], folder, defines), "unknown_outputs")
     except LogicError as error:
         fail(str(error))
 

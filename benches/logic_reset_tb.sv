@@ -4,7 +4,6 @@
 module logic_reset_tb;
 
     localparam real Period = 50.0;
-    localparam real ResetDelay = 0.3;
     localparam int Outputs = 39;
 
     logic clk = 1'b0;
@@ -25,24 +24,12 @@ module logic_reset_tb;
     wire [9:0] data;
     logic done;
 
-    sar_wake wake (
-        .clk(clk), .en(en), .gclk(gclk), .rst_n(rst_n), .sleep(sleep), .fast(fast)
-    );
-
-    assign #(ResetDelay) core_rst_n = rst_n;
-
-    sar_core core (
-        .gclk(gclk), .rst_n(core_rst_n), .cmpp(cmpp), .cmpn(cmpn), .track(track),
+    logic_pair pair (
+        .clk(clk), .en(en), .cmpp(cmpp), .cmpn(cmpn), .gclk(gclk), .rst_n(rst_n),
+        .core_rst_n(core_rst_n), .sleep(sleep), .fast(fast), .track(track),
         .track_top(track_top), .run(run), .cmp_clk(cmp_clk), .dacp(dacp), .dacn(dacn),
         .data(data), .done(done)
     );
-
-`ifdef SDF_WAKE
-    initial $sdf_annotate(`SDF_WAKE, wake);
-`endif
-`ifdef SDF_CORE
-    initial $sdf_annotate(`SDF_CORE, core);
-`endif
 
     always #(Period / 2) clk = !clk;
 

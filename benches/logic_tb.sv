@@ -12,9 +12,7 @@ module logic_tb;
     localparam int FastClocks = 6;
     localparam int MaxMessages = 20;
 
-    // The stdcell models have no delay, so RST_N reaches the core 0.3 ns after GCLK, as the
-    // synchronizer's clock-to-output and the flow's buffers put it. The flow's removal check
-    // holds that order.
+    // RST_N delay of logic_pair
     localparam real ResetDelay = 0.3;
     localparam real DecisionDelay = 3.0;
 
@@ -41,26 +39,12 @@ module logic_tb;
     wire [9:0] data;
     logic done;
 
-    sar_wake wake (
-        .clk(clk), .en(en), .gclk(gclk), .rst_n(rst_n), .sleep(sleep), .fast(fast)
-    );
-
-    assign #(ResetDelay) core_rst_n = rst_n;
-
-    sar_core core (
-        .gclk(gclk), .rst_n(core_rst_n), .cmpp(cmpp), .cmpn(cmpn), .track(track),
+    logic_pair pair (
+        .clk(clk), .en(en), .cmpp(cmpp), .cmpn(cmpn), .gclk(gclk), .rst_n(rst_n),
+        .core_rst_n(core_rst_n), .sleep(sleep), .fast(fast), .track(track),
         .track_top(track_top), .run(run), .cmp_clk(cmp_clk), .dacp(dacp), .dacn(dacn),
         .data(data), .done(done)
     );
-
-    // Netlist runs carry the typical Liberty delays of each cell. Without them a flop that leaves
-    // reset on the same GCLK edge as the synchronizer would count one clock early.
-`ifdef SDF_WAKE
-    initial $sdf_annotate(`SDF_WAKE, wake);
-`endif
-`ifdef SDF_CORE
-    initial $sdf_annotate(`SDF_CORE, core);
-`endif
 
     always #(Period / 2) clk = !clk;
 

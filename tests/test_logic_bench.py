@@ -170,7 +170,7 @@ def run_rtl(folder, name, core_source):
     core = folder / f"{name}.sv"
     core.write_text(core_source)
     output = bench.simulate(name, ROOT / "benches" / "logic_tb.sv",
-                            [ROOT / "rtl" / "sar_wake.sv", core, *kit_models()], folder)
+                            [ROOT / "benches" / "logic_pair.sv", ROOT / "rtl" / "sar_wake.sv", core, *kit_models()], folder)
     return read_count(output, "failures")
 
 
@@ -203,5 +203,5 @@ def test_reset_test_catches_a_flop_without_reset(bench_folder):
     wake = bench_folder / "wake_no_reset.v"
     wake.write_text(slipped)
     output = bench.simulate("wake_no_reset", ROOT / "benches" / "logic_reset_tb.sv",
-                            [wake, ROOT / "rtl" / "sar_core.sv", *kit_models()], bench_folder)
+                            [ROOT / "benches" / "logic_pair.sv", wake, ROOT / "rtl" / "sar_core.sv", *kit_models()], bench_folder)
     assert read_count(output, "unknown_outputs") > 0
