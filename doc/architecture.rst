@@ -314,10 +314,118 @@ The typical runs convert twice, since active power is taken over the
 second frame. The slow and fast runs stop after the first DONE, which gives the code and the
 wake time.
 
+Logic bench
+-----------
+
+The logic bench (benches/logic.py) runs one self-checking testbench, benches/logic_tb.sv, in
+Icarus twice: on the RTL and on the Yosys netlists with the kit's stdcell Verilog models. It
+wires sar_wake to sar_core as sar_adc does (benches/logic_pair.sv) and puts a model of the
+analog part around them. The model samples vin at the falling edge of TRACK_TOP, and 3 ns
+after each CMP_CLK rise it sets CMPP high when vin is above (DACP - 512) LSB, which is the
+top-plate difference of the split-MSB DAC. The output latch holds the decision while CMP_CLK
+is low.
+
+The testbench first converts the directed levels in one burst: the middles of codes 0, 1,
+1022, 1023, 510 to 513 and the ten test codes of the specification. It then runs 80 bursts
+from a fixed seed, each with a random level per frame (a few beyond full scale), EN rising
+at a random phase or within 0.1 ns of a CLK edge, and EN falling either after whole frames
+or in mid-frame. Every failed check adds one to ``failures``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Rule
+   * - Code
+     - DATA at the end of each DONE equals the ideal code of the level sampled in that frame
+   * - DONE
+     - First DONE 20 clocks after RST_N rises, then every 20 clocks, high for one clock, ten
+       CMP_CLK pulses per frame
+   * - DATA
+     - Moves only while DONE is high or the core is in reset
+   * - RST_N
+     - Rises on the second whole clock after EN, or the first when EN rose while CLK was high
+       and the synchronizer's first flop took the short pulse; low on that short pulse
+   * - FAST
+     - High from EN until six clocks after RST_N
+   * - SLEEP, GCLK
+     - SLEEP = not EN and GCLK = CLK and EN at every sample
+   * - Reset
+     - Every sar_core output at its reset value while sar_core's RST_N is low; RUN and TRACK
+       never high together
+
+The kit's models have no delays, and in a zero-delay netlist run the flops that leave reset
+on the same edge as the synchronizer count one clock early. The netlist runs therefore carry
+each cell's typical delay from OpenSTA (an SDF written from the netlist and the typical
+Liberty), except sar_core's ten DATA latches, whose escaped names Icarus cannot find in an
+SDF file. RST_N reaches sar_core 0.3 ns after GCLK, as in the routed blocks. Icarus skips the
+timing checks, which the flow's slack rows cover.
+
+The reset test (benches/logic_reset_tb.sv) runs the netlists from unknown state, with EN
+unknown, then low for eight half clocks, then high for a whole frame. It counts every output
+that is X or Z at a sample before any CLK edge as ``unknown_outputs``. The planted logic
+fault (tests/faults/sar_core_late_decision.patch) moves the comparator window one clock
+late. On a patched copy the bench counts 56 failures on the RTL and 57 on the netlist
+(``signoff sim ... logic``), all of them wrong codes.
+
 Logic flow
 ----------
 
-The stock OpenROAD flow on the logic is not built yet. It must run sar_core and sar_wake as
-two blocks, each on its own supply net (VDDD_SW and VDDD), with GCLK and RST_N constrained
-between them, and report the total violations and the worst slack of both. Routing both
-modules as one block on either supply would pass the flow rows while breaking power-down.
+The flow bench (benches/flow.py) runs the stock OpenROAD flow of the PDK (platform
+ihp-sg13g2, scripts/flow/config.mk) on the Yosys netlist of each block, one block at a time
+on one thread, and reads the routed result. sar_core and sar_wake are separate blocks with
+their own grid (scripts/flow/pdn.tcl): followpins and TopMetal1 stripes on VDDD_SW for
+sar_core and on VDDD for sar_wake. Routed as one block, EN low would either cut the supply of
+the gate that drives SLEEP or never switch the core off, and the flow rows would still pass.
+
+Core utilization is fixed at 40 %, and the flow fills with sg13g2_fill_1 and fill_2 only,
+because decap cells placed as filler after routing break rule M1.b. The flow repairs at the
+slow and fast corners (1.08 V at 125 C, 1.32 V at -40 C) with a 5 % derate on every delay and
+0.1 ns of hold margin. The constraints between the blocks and toward the analog part are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Constraint
+   * - GCLK
+     - 50 ns clock at sar_core's input, driven by sar_wake's and2, 30 fF on sar_wake's output
+   * - RST_N
+     - Leaves sar_wake between 0.1 ns and 5 ns after CLK rises, and arrives at sar_core in the
+       same window after GCLK, so the falling-edge flops have 20 ns of recovery and the
+       rising-edge flops a removal check
+   * - CMPP, CMPN
+     - Arrive 0.5 ns to 10 ns after GCLK rises and are taken at the falling edge
+   * - DACP, DACN
+     - Settle within 1.5 ns of the GCLK falling edge, leaving the DAC 23.5 ns
+   * - Other outputs
+     - 30 ns after the launching edge, 20 fF load
+
+The bench prints the detailed-route violations of both blocks together and the worst setup or
+hold slack of both at each corner, timed by OpenSTA on the flow's final database with its
+extracted wires (scripts/flow/timing.tcl). The run of the flow bench at 4f1e6f0 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Worst path
+   * - Violations
+     - 0
+     -
+   * - Slack, slow corner
+     - 0.012 ns
+     - sar_core trial flop to DACP[0], against the 1.5 ns budget
+   * - Slack, fast corner
+     - 0.133 ns
+     - hold, sar_wake
+   * - CPU, wall
+     - 142.5 s, 143.8 s
+     - both blocks on one core
+
+The slow-corner margin is thin because the trial flops are clocked through the clock gate, so
+their clock arrives 0.85 ns after GCLK. sar_core ends with 179 cells instead of 111 (41 port
+buffers, a clock tree of 14 buf_8, and resized flops) and sar_wake with 19 instead of 14.
+``make flow-netlists`` writes both final netlists as SPICE (build/flow/) with the same writer
+and estimated wire loads. The transistor runs still simulate the Yosys netlists.
