@@ -40,8 +40,8 @@ def read_slacks(text):
             number = float(value)
         except ValueError as error:
             raise FlowError(f"slack is not a number: {line.strip()}") from error
-        # OpenSTA reports an unconstrained check as a huge number; a block with no path
-        # of a kind has nothing to judge there, but a NaN or a repeat is garbled output
+        # A check with no path reads as a huge slack, which is fine, but a NaN or a repeated
+        # line means the log is garbled
         if math.isnan(number) or (corner, check) in slacks:
             raise FlowError(f"garbled slack line: {line.strip()}")
         slacks[(corner, check)] = number

@@ -1,4 +1,4 @@
-# Stock ORFS flow on one logic block; scripts/flow.sh sets BLOCK, POWER_NET and PROJECT
+# Stock ORFS flow on one logic block, with BLOCK, POWER_NET and PROJECT set by benches/flow.py
 export DESIGN_NAME = $(BLOCK)
 export DESIGN_NICKNAME = $(BLOCK)
 export PLATFORM = ihp-sg13g2
