@@ -25,7 +25,7 @@ JOBS ?= 8
 	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png \
 	datasheet-plots datasheet-comparator datasheet-wake datasheet-model flow flow-netlists clean
 
-all: logic
+all: logic flow-netlists
 
 logic: $(LOGIC)/sar_wake.sp $(LOGIC)/sar_core.sp
 
@@ -47,16 +47,29 @@ $(LOGIC)/sar_core.sp: $(LOGIC)/sar_core.json scripts/netlist_spice.py
 FLOW := build/flow
 PORTS_sar_wake := $(WAKE_PORTS)
 PORTS_sar_core := $(CORE_PORTS)
+ROUTED := $(FLOW)/sar_wake_routed.sp $(FLOW)/sar_core_routed.sp $(FLOW)/sar_adc_routed.sp
 
-flow: logic
-	python3 benches/flow.py
+flow: $(FLOW)/flow.txt
 
-flow-netlists: $(FLOW)/sar_wake.sp $(FLOW)/sar_core.sp
+flow-netlists: $(ROUTED)
 
-.SECONDEXPANSION:
-$(FLOW)/%.sp: $$(FLOW)/$$*/results/ihp-sg13g2/$$*/base/6_final.v scripts/netlist_spice.py
-	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $<; hierarchy -top $*; write_json $(FLOW)/$*.json"
-	python3 scripts/netlist_spice.py $(FLOW)/$*.json $(KIT_SPICE) $@ --ports "$(PORTS_$*)"
+$(FLOW)/flow.txt: $(LOGIC)/sar_wake.json $(LOGIC)/sar_core.json $(wildcard scripts/flow/*) \
+		benches/flow.py ratio_sar/flow.py
+	mkdir -p $(FLOW)
+	python3 benches/flow.py > $@.partial
+	mv $@.partial $@
+
+$(FLOW)/%_routed.sp: $(FLOW)/flow.txt scripts/netlist_spice.py
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW)/$*/results/ihp-sg13g2/$*/base/6_final.v; \
+	    hierarchy -top $*; write_json $(FLOW)/$*.json"
+	python3 scripts/netlist_spice.py $(FLOW)/$*.json $(KIT_SPICE) $@ --ports "$(PORTS_$*)" --name $*_routed
+
+# The top level with the flow's logic in place of the Yosys netlists
+$(FLOW)/sar_adc_routed.sp: circuits/sar_adc.sp
+	mkdir -p $(FLOW)
+	{ echo "* sar_adc with the flow's logic; generated from circuits/sar_adc.sp by the Makefile"; \
+	  sed -e 's/^\.subckt sar_adc /.subckt sar_adc_routed /' -e 's/^\.ends sar_adc$$/.ends sar_adc_routed/' \
+	      -e 's/ sar_wake$$/ sar_wake_routed/' -e 's/ sar_core$$/ sar_core_routed/' $<; } > $@
 
 test: pytest layout-check signoff
 
@@ -64,7 +77,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # The whole sign-off, one verdict a configuration on its last line
-signoff: logic layout
+signoff: logic layout flow-netlists
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/cdac.toml

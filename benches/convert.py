@@ -35,6 +35,13 @@ WAKE_LIMIT_LSB = 3
 OPTIONS = "method=gear reltol=5e-4 trtol=14 abstol=1e-10 chgtol=1e-15 rshunt=1e12 klu"
 MAX_STEP = 2e-9
 
+# Top levels by the logic netlist they hold. The flow's netlist costs about half as much CPU
+# again as the Yosys netlist in a convert run, so only the LSB levels simulate it.
+TOPS = {
+    "synthesized": (ROOT / "circuits" / "sar_adc.sp", "sar_adc"),
+    "routed": (ROOT / "build" / "flow" / "sar_adc_routed.sp", "sar_adc_routed"),
+}
+
 DECK = """\
 * convert bench, vin = {vin}
 .include {header}
@@ -67,7 +74,7 @@ Ren en_src en_line 300
 Cen en_line 0 1p
 Ven_pin en_line en 0
 
-Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 sar_adc
+Xadc vinp vinn refp refn clk en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdda vddd 0 {top_name}
 Cload_done done 0 10f
 Cload_d9 d9 0 10f
 Cload_d8 d8 0 10f
@@ -118,6 +125,8 @@ def main():
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="maximum time step")
     parser.add_argument("--frames", type=int, default=None,
                         help="conversions to run; two at typical and one elsewhere by default")
+    parser.add_argument("--logic", choices=sorted(TOPS), default="synthesized",
+                        help="the Yosys netlists, or the flow's final netlists")
     options = parser.parse_args()
     en_rise = EN_RISE
     if options.en_before_fall is not None:
@@ -153,8 +162,11 @@ def main():
     log = work / "convert.log"
     if waves.exists():
         waves.unlink()
+    top, top_name = TOPS[options.logic]
+    if not top.is_file():
+        fail(f"{top} is missing; run make flow-netlists first")
     deck.write_text(DECK.format(
-        vin=vin, header=header, netlist=netlist, top=ROOT / "circuits" / "sar_adc.sp",
+        vin=vin, header=header, netlist=netlist, top=top, top_name=top_name,
         vdd=vdd, vref=vref, vinp=vref / 2 + vin / 2, vinn=vref / 2 - vin / 2,
         first_edge=FIRST_EDGE, ramp=RAMP, half=PERIOD / 2 - RAMP, period=PERIOD,
         en_rise=en_rise, en_end=en_rise + RAMP, stop=stop, max_step=options.max_step,

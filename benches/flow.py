@@ -63,7 +63,8 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not pathlib.Path(flow_home, "Makefile").is_file():
         fail("FLOW_HOME does not hold the stock flow")
-    work = ROOT / "build" / "flow"
+    # Under signoff the bench runs in its own folder; make flow builds the netlists in build/
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES="1")
 
     start = time.time()
