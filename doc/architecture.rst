@@ -428,4 +428,14 @@ The slow-corner margin is thin because the trial flops are clocked through the c
 their clock arrives 0.85 ns after GCLK. sar_core ends with 179 cells instead of 111 (41 port
 buffers, a clock tree of 14 buf_8, and resized flops) and sar_wake with 19 instead of 14.
 ``make flow-netlists`` writes both final netlists as SPICE (build/flow/) with the same writer
-and estimated wire loads. The transistor runs still simulate the Yosys netlists.
+and estimated wire loads, as the cells sar_wake_routed and sar_core_routed, and a top level
+sar_adc_routed that holds them. The sleep bench and the two convert_lsb runs simulate these,
+so the power-down current, the LSB path and a wake (project row ``wake_routed``) are judged on
+the logic as built. The flow places no decap cells, but the sleep bench still adds the
+leakage of sg13g2_decap_8 over each block's free area (151 cells on VDDD_SW, 30 on VDDD) as one
+kit NMOS and one kit PMOS of the same gate area, as a bound.
+
+The other convert runs keep the Yosys netlists. At typical and vin = 0.10645 V the flow's
+netlist gave the same codes (566, 566) and wake (1049.2 against 1048.7 ns) but took 747 s of
+CPU against 496 s for two frames, with two runs on an 8-core machine. That is 51 % more, and
+across the 30 level and corner runs it would take the CI held to 2 cores past its 110 minutes.
