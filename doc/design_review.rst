@@ -94,8 +94,9 @@ First review of the plan
      - Only the synchronizer's first flop may see such a pulse. Every other flop leaves reset
        from the synchronizer's output.
      - Recorded run ``make convert-en-late`` (runs/convert_en_late.txt) with EN 0.2 ns before a
-       CLK falling edge, a listed case. The logic bench with EN at random phases is not built
-       yet and is pending.
+       CLK falling edge, a listed case, and the ``logic`` bench (row ``logic_bench``), which
+       raises EN at fixed-seed random phases against CLK on the RTL and on the netlist with
+       the kit's timing, 37 short gated pulses among them, 9 under 0.2 ns.
 
 Second review of the plan
 -------------------------
@@ -127,7 +128,9 @@ Second review of the plan
      - The flow runs sar_core and sar_wake separately, each on its own supply net, with GCLK
        and RST_N constrained between them, and reports the total violations and the worst
        slack of both.
-     - Not built yet. The flow stands in ``signoff/pending`` with this rule.
+     - The ``flow`` bench (rows ``flow_routing``, ``flow_slack_slow`` and
+       ``flow_slack_fast``), with its own grid on VDDD_SW for sar_core and on VDDD for
+       sar_wake (scripts/flow/pdn.tcl).
 
 Review of the first cut and of the changed plan
 -----------------------------------------------
@@ -174,8 +177,12 @@ it was reviewed again by a reviewer who had not worked on it.
        one and2_1 with 1.2 ns edges.
      - Costs margin
      - The SPICE writer puts a buf_8 behind sar_core's GCLK and a buf_4 behind its RST_N. The
-       convert and sleep benches will simulate the flow's final netlist once the flow runs.
-     - The convert rows. The flow's netlist is pending with the flow.
+       sleep bench and the two LSB convert runs simulate the flow's final netlist (clock tree
+       and port buffers). The other convert runs keep the Yosys netlist, because the flow's
+       costs 51 % more CPU a run (747 against 496 s for two typical frames, same codes and
+       wake), which the CI held to 2 cores cannot carry across 30 runs.
+     - ``powerdown_current`` (sleep bench), ``convert_lsb`` and the project row
+       ``wake_routed`` on the flow's netlist, and the flow's slack rows.
    * - U1
      - At 300 s a run, 32 convert runs and the rest of CI take 115 to 138 minutes on two cores.
      - Blocks landing on a small machine
@@ -187,9 +194,14 @@ it was reviewed again by a reviewer who had not worked on it.
    * - U2
      - Decap cells in the simulated logic netlist would add 18 to 72 % of CPU.
      - Costs margin
-     - The benches will simulate the flow's final netlist without physical-only cells, and the
-       sleep bench will add the decap leakage as one kit NMOS and PMOS.
-     - Not built yet, pending with the flow.
+     - The benches simulate the flow's final netlist without physical-only cells. The flow
+       fixes its utilization at 40 % and fills with fill cells alone, since decap cells placed
+       as filler break rule M1.b. The sleep bench still adds the leakage of sg13g2_decap_8 over
+       each block's free area (151 on VDDD_SW, 30 on VDDD) as one kit NMOS and one PMOS of the
+       same gate area, as a bound.
+     - ``powerdown_current``: 1.25 uA at fast with the bound (``signoff sim`` of the sleep
+       bench at 268d40b), against 1.04 uA without it and 0.94 uA on the Yosys netlist in the
+       same runs made before that revision.
    * - U3
      - Settings chosen on one netlist say little about a replaced one.
      - Blocks the convert rows at a later landing
