@@ -88,7 +88,7 @@ convert-typical: logic layout
 	signoff sim $(CONFIG) convert --corner typical --samples 0 -j 1 --at vin=$(LEVEL)
 
 # Recorded runs outside CI; results go to runs/
-sleep-no-header: logic layout
+sleep-no-header: logic layout flow-netlists
 	sh scripts/experiment.sh tests/experiments/no_header.patch sleep fast | tee runs/sleep_no_header.txt
 
 step: logic
@@ -130,7 +130,7 @@ benchmark: logic layout
 # Block benches at the crossings of the corner ranges
 CROSSINGS := fast_low_vdd,slow_bcs,fast_wcs
 CROSSING_BENCHES := comparator sample_boot cdac_settle cdac_transfer topswitch vcm_wake sleep
-crossings:
+crossings: logic layout flow-netlists
 	{ echo "crossings, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)$$(git diff --quiet -- . ':!runs' || echo ' with local changes')"; \
 	  for bench in $(CROSSING_BENCHES); do \
 	      signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 \

@@ -7,6 +7,8 @@ patch_file=$2
 rm -rf "$copy"
 mkdir -p "$copy/build"
 git ls-files -z --cached --others --exclude-standard | xargs -0 cp --parents -t "$copy"
-cp -r build/logic build/layout "$copy/build/"
+cp -rp build/logic build/layout build/flow "$copy/build/"
 patch -s -d "$copy" -p1 < "$patch_file"
-make -s -C "$copy" logic layout >/dev/null
+
+# The flow is not run again: only the top level that holds its netlists follows the patch
+make -s -C "$copy" logic layout build/flow/sar_adc_routed.sp >/dev/null
