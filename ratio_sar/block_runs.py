@@ -135,7 +135,7 @@ Xdut vinp vinn vg vg topp topn vcm vgt refp refn
 + up up up up up up up up up up
 + down down down down down down down down down down
 + run vdd 0 cdac
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .save {saved}
 .control
 tran 0.05n {stop}
