@@ -11,6 +11,8 @@ import resource
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.block_runs import BlockRunError, gather  # noqa: E402
+from ratio_sar.model import ModelError, SarModel  # noqa: E402
 from ratio_sar.waveform import (WaveformError, average_power, conversion_figures,  # noqa: E402
                                 ideal_code, read_codes, read_wrdata, rising_edges)
 
@@ -110,6 +112,24 @@ def environment(name):
     return value
 
 
+def cpu_seconds(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_code(work, header, netlist, vin, vref):
+    """The model's code at vin with this corner's block runs, no mismatch and no noise."""
+    start = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN)
+    try:
+        array, parameters, _ = gather(work, header, netlist, vref, float(environment("SIGNOFF_TEMP")))
+        code = int(SarModel(array, parameters, draws=1, mismatch=False).convert([vin])[0, 0])
+    except (BlockRunError, ModelError) as error:
+        fail(f"model: {error}")
+    except ValueError as error:
+        fail(f"a parameter is not a number: {error}")
+    return code, cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN) - start
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--en-before-fall", type=float, default=None,
@@ -148,6 +168,9 @@ def main():
     except WaveformError as error:
         fail(str(error))
 
+    # The model's block runs go first, so that a broken one stops the bench before the long run
+    predicted, model_cpu = model_code(work, header, netlist, vin, vref)
+
     deck = work / "convert.sp"
     waves = work / "convert.dat"
     log = work / "convert.log"
@@ -160,10 +183,10 @@ def main():
         en_rise=en_rise, en_end=en_rise + RAMP, stop=stop, max_step=options.max_step,
         options=options.options, waves=waves))
 
+    before = cpu_seconds(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
                             cwd=work, stdin=subprocess.DEVNULL)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = cpu_seconds(resource.RUSAGE_CHILDREN) - before
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}; see {log}")
@@ -206,8 +229,10 @@ def main():
             fail(str(error))
 
     for number, (edge, code) in enumerate(conversions, start=1):
-        print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}")
+        print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}, "
+              f"model {predicted}")
     print(f"code_error_lsb = {worst}")
+    print(f"model_error_lsb = {max(abs(code - predicted) for _, code in conversions)}")
     if wake is not None:
         print(f"wake_ns = {wake * 1e9:.1f}")
     else:
@@ -215,6 +240,9 @@ def main():
     if active is not None:
         print(f"active_uw = {active * 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print("note: model_error_lsb compares the transistors' codes with the model's, which has "
+          "this corner's block runs and no mismatch or noise")
 
 
 if __name__ == "__main__":

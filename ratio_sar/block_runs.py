@@ -135,7 +135,9 @@ Xdut vinp vinn vg vg topp topn vcm vgt refp refn
 + up up up up up up up up up up
 + down down down down down down down down down down
 + run vdd 0 cdac
-.options method=gear reltol=1e-3 klu rshunt=1e12
+* The operating point of the whole cdac fails at slow and typical without a node shunt.
+* 10 Gohm on every node moves no node measurably in the 16 ns of this run.
+.options method=gear reltol=1e-3 klu rshunt=1e10
 .save {saved}
 .control
 tran 0.05n {stop}
@@ -279,7 +281,7 @@ def leak_and_units(work, header, netlist_path, netlist, stdcells, vcm):
 
 def driver_taus(work, header, netlist_path, stdcells, vcm):
     """Time constants of every node's driver from 10 to 90 % of a step, rising and falling."""
-    first, second, stop = 4e-9, 12e-9, 20e-9
+    first, second, stop = 4e-9, 10e-9, 16e-9
     nodes = [f"xdut.{prefix}{node}" for _, prefix in SIDES.values() for node in DRIVEN_NODES]
     saved = " ".join(f"v({node})" for node in nodes)
     run_deck(work, "model_step", STEP_DECK.format(
