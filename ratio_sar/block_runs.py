@@ -341,6 +341,7 @@ def comparator_figures(work, header, netlist_path, stdcells, vcm):
 def gather(work, header, netlist_path, vref, temperature_c, comparator=True):
     """Every block run at this corner, and the model's parameters from them."""
     work = pathlib.Path(work)
+    header, netlist_path = pathlib.Path(header).resolve(), pathlib.Path(netlist_path).resolve()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         header_text = pathlib.Path(header).read_text()
