@@ -22,7 +22,7 @@ CHECK_LEVELS := -0.73730,0.95020
 JOBS ?= 8
 
 .PHONY: all logic test pytest signoff convert-typical sleep-no-header step convert-en-late \
-	families sweep sweep-compare settings-check benchmark crossings layout layout-check layout-png clean
+	families sweep sweep-compare settings-check benchmark crossings model-codes layout layout-check layout-png clean
 
 all: logic
 
@@ -91,6 +91,13 @@ settings-check: logic layout
 	  signoff sim runs/experiments.toml settings_half_shunt12 --corner slow --samples 0 -j 2 \
 	      --at vin=$(CHECK_LEVELS) --out build/settings/half; \
 	  grep -H "^conversion" build/settings/*/spec/*/*/command.log; } 2>&1 | tee runs/settings_check.txt
+
+# The model's codes against the recorded sweep, from model runs at the three corners
+model-codes: logic layout
+	signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 3 --out build/model_codes
+	python3 scripts/model_codes.py runs/sweep_shunt12.txt build/model_codes 2>&1 | \
+	    { echo "model_codes against sweep_shunt12, $$(date -u +%Y-%m-%d), $$(git rev-parse --short HEAD)"; cat; } | \
+	    tee runs/model_codes.txt
 
 # CPU of one convert run at each corner, one run a core
 benchmark: logic layout

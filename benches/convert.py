@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Convert bench: the whole macro on transistors converting one DC level after wake."""
 import argparse
-import os
 import pathlib
 import re
 import subprocess
@@ -11,6 +10,7 @@ import resource
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.bench import Bench  # noqa: E402
 from ratio_sar.block_runs import BlockRunError, gather  # noqa: E402
 from ratio_sar.model import ModelError, SarModel  # noqa: E402
 from ratio_sar.waveform import (WaveformError, average_power, conversion_figures,  # noqa: E402
@@ -100,16 +100,8 @@ wrdata {waves} v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d
 """
 
 
-def fail(message):
-    print(f"convert: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        fail(f"{name} is not set")
-    return value
+BENCH = Bench("convert")
+fail, environment = BENCH.fail, BENCH.environment
 
 
 def cpu_seconds(who):
@@ -118,15 +110,15 @@ def cpu_seconds(who):
 
 
 def model_code(work, header, netlist, vin, vref):
-    """The model's code at vin with this corner's block runs, no mismatch and no noise."""
+    """The model's code at vin with this corner's block runs, no mismatch and no noise.
+    The input is still, so the input tracking runs are left out."""
     start = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN)
     try:
-        array, parameters, _ = gather(work, header, netlist, vref, float(environment("SIGNOFF_TEMP")))
+        array, parameters, _ = gather(work, header, netlist, vref, BENCH.number("SIGNOFF_TEMP"),
+                                      tracking=False)
         code = int(SarModel(array, parameters, draws=1, mismatch=False).convert([vin])[0, 0])
     except (BlockRunError, ModelError) as error:
         fail(f"model: {error}")
-    except ValueError as error:
-        fail(f"a parameter is not a number: {error}")
     return code, cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN) - start
 
 

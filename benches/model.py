@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: linearity and SNDR of the converter from the model, fed by block runs at the corner."""
 import argparse
-import os
 import pathlib
 import resource
 import sys
@@ -11,6 +10,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.bench import Bench  # noqa: E402
 from ratio_sar.block_runs import BlockRunError, gather  # noqa: E402
 from ratio_sar.linearity import LinearityError, ramp_linearity  # noqa: E402
 from ratio_sar.model import BITS, ModelError, SarModel  # noqa: E402
@@ -23,28 +23,11 @@ RAMP_OVERRANGE_LSB = 4
 SINE_LENGTH = 4096
 SINE_FRACTION = 0.49
 SINE_DBFS = -0.5
+SAMPLE_RATE = 1e6
 
 
-def fail(message):
-    print(f"model: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        fail(f"{name} is not set")
-    return value
-
-
-def number(name):
-    try:
-        value = float(environment(name))
-    except ValueError:
-        fail(f"{name} = '{os.environ.get(name)}' is not a number")
-    if not np.isfinite(value):
-        fail(f"{name} is not finite")
-    return value
+BENCH = Bench("model")
+fail, environment, number = BENCH.fail, BENCH.environment, BENCH.number
 
 
 def cpu_seconds():
@@ -60,10 +43,12 @@ def ramp(vref):
 
 
 def sine(vref):
+    """Samples of the test tone, their slopes (volts a second) and its cycle count."""
     cycles = coherent_cycles(SINE_LENGTH, SINE_FRACTION)
     amplitude = vref * 10 ** (SINE_DBFS / 20)
-    phase = 2 * np.pi * cycles * np.arange(SINE_LENGTH) / SINE_LENGTH
-    return amplitude * np.sin(phase + 0.3), cycles
+    phase = 2 * np.pi * cycles * np.arange(SINE_LENGTH) / SINE_LENGTH + 0.3
+    frequency = cycles * SAMPLE_RATE / SINE_LENGTH
+    return amplitude * np.sin(phase), 2 * np.pi * frequency * amplitude * np.cos(phase), cycles
 
 
 def main():
@@ -80,7 +65,7 @@ def main():
     try:
         netlist, parameters, block_cpu = gather(
             work, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vref,
-            temperature, comparator=not options.array_only)
+            temperature, comparator=not options.array_only, tracking=not options.array_only)
         model = SarModel(netlist, parameters, draws=DRAWS, seed=FIRST_SEED)
         ramp_codes = model.convert(ramp(vref))
         lines = [ramp_linearity(codes, BITS) for codes in ramp_codes]
@@ -98,14 +83,14 @@ def main():
     print(f"inl_lsb = {np.max(np.abs(inl_worst)):.4f}")
     if options.array_only:
         print("note: dnl_lsb and inl_lsb come from the model with the cdac's capacitances alone; "
-              "this configuration holds no comparator, so its offset and noise are left out, "
-              "and no sine is run")
+              "this configuration holds no comparator and no sample_boot, so the comparator's "
+              "offset and noise and the input tracking are left out, and no sine is run")
         print(f"model_cpu_s = {cpu_seconds():.1f}")
         return
 
-    signal, cycles = sine(vref)
+    signal, slope, cycles = sine(vref)
     try:
-        sine_codes = model.convert(signal, noise=True, seed=FIRST_SEED + DRAWS)
+        sine_codes = model.convert(signal, slope, noise=True, seed=FIRST_SEED + DRAWS)
         tones = [tone_figures(codes, cycles, BITS) for codes in sine_codes]
         ideal = SarModel(netlist, parameters, draws=1, mismatch=False)
         transfer_vin = ramp(vref)
@@ -129,6 +114,7 @@ def main():
     print("note: dnl_lsb, inl_lsb, sndr_db and sfdr_db come from the model, worst of "
           f"{DRAWS} mismatch draws from seed {FIRST_SEED}; the comparator noise is an "
           "estimate from .noise")
+    print(f"track_ohms_worst = {max(max(ohms) for _, ohms in parameters.switch_tables.values()):.0f}")
     print(f"block_cpu_s = {block_cpu:.1f}")
     print(f"model_cpu_s = {cpu_seconds():.1f}")
 

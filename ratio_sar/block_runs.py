@@ -47,6 +47,7 @@ def cmim_mismatch(models):
 
 def run_deck(work, name, text):
     """Run one ngspice deck in work and return its 'name = value' figures."""
+    work = pathlib.Path(work).resolve()
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(text)
@@ -221,6 +222,38 @@ echo "noise_v = $&noise"
 .end
 """
 
+# sample_boot over one frame a level, its VG loaded by the gates of the array's input switches
+BOOT_DECK = HEAD + """
+Vvdd vdd 0 {{vdd}}
+Vin vin_src 0 pwl({levels})
+Rin vin_src vin 1k
+Vtrack track_in 0 pulse(0 {{vdd}} {delay} 0.2n 0.2n {high} {period})
+Xtrack track track_in vdd 0 sg13g2_buf_4
+Xboot vin vg track vdd 0 sample_boot
+{loads}
+.options method=gear reltol=1e-3
+.save v(vg) v(vin)
+.control
+tran 0.2n {stop} 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata boot.dat v(vg) v(vin)
+.endc
+.end
+"""
+
+# The input switches of every node at the gate drive that sample_boot gave each level
+SWITCH_DECK = HEAD + """
+Vvg vg 0 0
+Vvin vin 0 0
+Vnode node 0 0
+{switches}
+.control
+{levels}
+.endc
+.end
+"""
+
 FIXED_NETS = {"vss": "0", "vdd": "vdd", "vcm": "vcm", "vgt": "0", "vgp": "0", "vgn": "0",
               "vinp": "vinp", "vinn": "vinn"}
 
@@ -338,7 +371,60 @@ def comparator_figures(work, header, netlist_path, stdcells, vcm):
     return offset, noise
 
 
-def gather(work, header, netlist_path, vref, temperature_c, comparator=True):
+def switch_resistance(work, header, netlist_path, netlist, stdcells, vref):
+    """On-resistance of each node's input switches against its input level, at the gate
+    drive that sample_boot holds at the sampling instant."""
+    levels = np.linspace(0.0, vref, 5)
+    period, delay, high = 1e-6, 20e-9, 350e-9
+    points = [f"0 {levels[0]:.4f}"]
+    for number in range(1, len(levels)):
+        points += [f"{number * period:.4e} {levels[number - 1]:.4f}",
+                   f"{number * period + 1e-9:.4e} {levels[number]:.4f}"]
+    loads = []
+    for number, words in enumerate(sw for sw in netlist.switches if sw[2].lower() == "vgp"):
+        loads.append(" ".join([f"Xload{number}", "vin", "vg", "vin", "0"] + words[5:]))
+    if not loads:
+        raise BlockRunError("the netlist has no input switch on VGP")
+    run_deck(work, "model_boot", BOOT_DECK.format(
+        title="model block run: sample_boot gate drive against the input level", header=header,
+        netlist=netlist_path, stdcells=stdcells, levels=" ".join(points), delay=delay,
+        high=high, period=period, stop=len(levels) * period, loads="\n".join(loads)))
+    try:
+        data = read_wrdata(work / "boot.dat")
+    except WaveformError as error:
+        raise BlockRunError(f"block run model_boot: {error}") from error
+    sampling = [number * period + delay + high - 25e-9 for number in range(len(levels))]
+    gate = np.interp(sampling, data["time"], data["v(vg)"])
+    source = np.interp(sampling, data["time"], data["v(vin)"])
+
+    switches, meters = [], {}
+    for number, words in enumerate(netlist.switches):
+        terminals = [word.lower() for word in words[1:5]]
+        node = next(net for net in (terminals[0], terminals[2]) if net not in ("vinp", "vinn"))
+        meters.setdefault(node, _meter(node))
+        mapped = ["vin" if net in ("vinp", "vinn") else "vg" if net in ("vgp", "vgn")
+                  else "0" if net == "vss" else f"s_{node}" for net in terminals]
+        switches.append(" ".join([f"Xswitch{number}"] + mapped + words[5:]))
+    for node, meter in meters.items():
+        switches.append(f"{meter} s_{node} node 0")
+    steps = []
+    for number, (vg, vin) in enumerate(zip(gate, source)):
+        steps += [f"alter Vvg dc={vg:.5f}", f"alter Vvin dc={vin:.5f}",
+                  f"alter Vnode dc={vin + 1e-3:.5f}", "op"]
+        steps += [f"let ohms = 1e-3 / abs(i({meter}))\necho \"r_{number}_{node} = $&ohms\""
+                  for node, meter in meters.items()]
+    figures = run_deck(work, "model_switch", SWITCH_DECK.format(
+        title="model block run: input switch resistance", header=header,
+        netlist=netlist_path, stdcells=stdcells, switches="\n".join(switches),
+        levels="\n".join(steps)))
+    tables = {}
+    for node in meters:
+        ohms = [need(figures, f"r_{number}_{node}", "model_switch") for number in range(len(levels))]
+        tables[node] = (source.copy(), np.array(ohms))
+    return tables
+
+
+def gather(work, header, netlist_path, vref, temperature_c, comparator=True, tracking=True):
     """Every block run at this corner, and the model's parameters from them."""
     work = pathlib.Path(work)
     header, netlist_path = pathlib.Path(header).resolve(), pathlib.Path(netlist_path).resolve()
@@ -359,10 +445,13 @@ def gather(work, header, netlist_path, vref, temperature_c, comparator=True):
     offset = noise = 0.0
     if comparator:
         offset, noise = comparator_figures(work, header, netlist_path, stdcells, vcm)
+    switches = {}
+    if tracking:
+        switches = switch_resistance(work, header, netlist_path, netlist, stdcells, vref)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     parameters = Parameters(vref=vref, temperature_c=temperature_c, unit_farads=unit_farads,
                             mismatch_sigma_um=cmim_mismatch(models), comparator_offset=offset,
                             comparator_noise=noise, tau_rise=rise, tau_fall=fall,
-                            leak_tables=tables, vcm=vcm)
+                            leak_tables=tables, vcm=vcm, switch_tables=switches)
     return netlist, parameters, cpu

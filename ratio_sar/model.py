@@ -40,6 +40,7 @@ class ArrayNetlist:
     units: list
     parasitics: list
     devices: list = field(default_factory=list)
+    switches: list = field(default_factory=list)
 
 
 @dataclass
@@ -55,14 +56,16 @@ class Parameters:
     tau_fall: dict = field(default_factory=dict)
     leak_tables: dict = field(default_factory=dict)
     vcm: float = 0.5
+    switch_tables: dict = field(default_factory=dict)
+    source_ohms: float = 1e3
 
     def check(self):
         numbers = [self.vref, self.vcm, self.temperature_c, self.mismatch_sigma_um,
                    self.comparator_offset, self.comparator_noise]
         numbers += list(self.unit_farads.values())
         numbers += list(self.tau_rise.values()) + list(self.tau_fall.values())
-        for voltage, current in self.leak_tables.values():
-            numbers += list(voltage) + list(current)
+        for table in [*self.leak_tables.values(), *self.switch_tables.values()]:
+            numbers += [value for column in table for value in column]
         for value in numbers:
             if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
                 raise ModelError(f"parameter {value!r} is not a finite number")
@@ -113,7 +116,8 @@ def read_array_netlist(text, subckt="cdac"):
     """Capacitors of the flat cdac subcircuit (as extracted) and the MOSFETs on its
     floating nodes, which carry their leakage."""
     floating = {f"{prefix}v1" for _, prefix in SIDES.values()} | {top for top, _ in SIDES.values()}
-    units, parasitics, devices = [], [], []
+    driven = {_global(side, node) for side in SIDES for node in DRIVEN_NODES}
+    units, parasitics, devices, switches = [], [], [], []
     for words in _subckt_lines(text, subckt.lower()):
         name = words[0].lower()
         lowered = [word.lower() for word in words]
@@ -137,7 +141,9 @@ def read_array_netlist(text, subckt="cdac"):
         elif name.startswith("x") and len(words) > 5 and lowered[5].startswith("sg13_lv_"):
             if floating & {lowered[1], lowered[3]}:
                 devices.append(words)
-    return ArrayNetlist(units, parasitics, devices)
+            if lowered[2] in ("vgp", "vgn") and driven & {lowered[1], lowered[3]}:
+                switches.append(words)
+    return ArrayNetlist(units, parasitics, devices, switches)
 
 
 def _global(side, node):
@@ -207,6 +213,16 @@ class SarModel:
         for number, (node_a, node_b, _, _) in enumerate(units):
             self._stamp(matrix, ground, index, node_a, node_b, values[:, number])
 
+        # every capacitor on each driven node and on each side, for the tracking lag
+        self.track_capacitance = {node: 0.0 for node in self.driven}
+        tracked = {node: 0.0 for node in SIDES}
+        for node_a, node_b, width, length in netlist.units:
+            farads = parameters.unit_farads.get((width, length), 0.0)
+            self._add_tracked(tracked, node_a, node_b, farads)
+        for node_a, node_b, farads in netlist.parasitics:
+            self._add_tracked(tracked, node_a, node_b, farads)
+        self.side_capacitance = tracked
+
         # charge balance of the floating nodes
         floating_matrix = -matrix[:, :floating_count, :floating_count]
         diagonal = matrix[:, :floating_count, :].sum(axis=2) + ground
@@ -233,6 +249,30 @@ class SarModel:
                 ground[..., here] += value
             else:
                 matrix[..., here, there] += value
+
+    def _add_tracked(self, tracked, node_a, node_b, farads):
+        for node in (node_a, node_b):
+            if node in self.track_capacitance:
+                self.track_capacitance[node] += farads
+            for side, (_, prefix) in SIDES.items():
+                if node.startswith(prefix):
+                    tracked[side] += farads
+
+    def tracking_lag(self, vinp, vinn, slope):
+        """How far each driven node trails its input at the sampling instant (volts, one
+        row a node), from its switch's resistance at that input and the source's."""
+        parameters = self.parameters
+        lag = np.empty((len(self.driven), vinp.size))
+        for place, node in enumerate(self.driven):
+            if node not in parameters.switch_tables:
+                raise ModelError(f"no switch resistance for {node}, so a moving input cannot be tracked")
+            side = "p" if node.startswith(SIDES["p"][1]) else "n"
+            level, side_slope = (vinp, slope / 2) if side == "p" else (vinn, -slope / 2)
+            levels, ohms = parameters.switch_tables[node]
+            tau = (np.interp(level, levels, ohms) * self.track_capacitance[node]
+                   + parameters.source_ohms * self.side_capacitance[side])
+            lag[place] = tau * side_slope
+        return lag
 
     def node_levels(self, code):
         """Driven node levels (0 or 1 times vref) for integer codes, P side then N side."""
@@ -296,19 +336,25 @@ class SarModel:
                                            - self.gain[:, :, n_above] * rise[n_above])
         return set_error, clear_error
 
-    def convert(self, vin, noise=False, seed=2, chunk=8192):
-        """Codes for differential inputs vin (volts), one row a draw."""
+    def convert(self, vin, slope=None, noise=False, seed=2, chunk=8192):
+        """Codes for differential inputs vin (volts) moving at slope (volts a second, none
+        for a still input), one row a draw."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
         if vin.ndim != 1 or not np.all(np.isfinite(vin)):
             raise ModelError("the inputs must be one row of finite numbers")
+        if slope is not None:
+            slope = np.broadcast_to(np.asarray(slope, dtype=float), vin.shape)
+            if not np.all(np.isfinite(slope)):
+                raise ModelError("a slope is not finite")
         rng = np.random.default_rng(seed)
         codes = np.empty((self.draws, vin.size), dtype=int)
         for start in range(0, vin.size, chunk):
             part = slice(start, start + chunk)
-            codes[:, part] = self._convert_chunk(vin[part], noise, rng)
+            codes[:, part] = self._convert_chunk(vin[part], None if slope is None else slope[part],
+                                                 noise, rng)
         return codes
 
-    def _convert_chunk(self, vin, noise, rng):
+    def _convert_chunk(self, vin, slope, noise, rng):
         parameters = self.parameters
         vref = parameters.vref
         draws, samples = self.draws, vin.size
@@ -319,6 +365,8 @@ class SarModel:
 
         # floating nodes after sampling, less the part the DAC sets
         offset = -(self.input_gain_p[:, :, None] * vinp + self.input_gain_n[:, :, None] * vinn)
+        if slope is not None:
+            offset += self.gain @ self.tracking_lag(vinp, vinn, slope)
         if noise:
             temperature = parameters.temperature_c + 273.15
             charge = rng.standard_normal((draws, len(self.floating), samples))

@@ -23,9 +23,9 @@ def corner_model(run_folder, corner, vref):
     bench = run_folder / "spec" / "model" / corner
     header, netlist = bench / "header.spice", bench / "cells.spice"
     temperature = float(TEMPERATURE.search(header.read_text()).group(1))
-    os.environ["SPICE_USERINIT_DIR"] = str(run_folder / "spice")
+    os.environ["SPICE_USERINIT_DIR"] = str((run_folder / "spice").resolve())
     with tempfile.TemporaryDirectory() as work:
-        array, parameters, cpu = gather(work, header, netlist, vref, temperature)
+        array, parameters, cpu = gather(work, header, netlist, vref, temperature, tracking=False)
     return SarModel(array, parameters, draws=1, mismatch=False), cpu
 
 

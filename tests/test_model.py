@@ -120,6 +120,38 @@ def test_comparator_noise_gives_its_sndr():
     assert sine_sndr(2 * LSB) == pytest.approx(expected, abs=1.2)
 
 
+def tracked_sndr(low_ohms, high_ohms):
+    """SNDR of the test tone through switches of low_ohms up to vref / 2 and rising to
+    high_ohms at vref."""
+    netlist = read_array_netlist(array_netlist())
+    switches = {node: (np.array([0.0, VREF / 2, VREF]), np.array([low_ohms, low_ohms, high_ohms]))
+                for node in SarModel(netlist, parameters(), mismatch=False).driven}
+    model = SarModel(netlist, parameters(switch_tables=switches), mismatch=False)
+    cycles = coherent_cycles(4096, 0.49)
+    phase = 2 * np.pi * cycles * np.arange(4096) / 4096 + 0.3
+    amplitude = VREF * 10 ** (-0.5 / 20)
+    slope = 2 * np.pi * cycles * 1e6 / 4096 * amplitude * np.cos(phase)
+    return tone_figures(model.convert(amplitude * np.sin(phase), slope)[0], cycles).sndr_db
+
+
+def test_flat_switches_only_delay_the_tone():
+    assert tracked_sndr(200.0, 200.0) == pytest.approx(tracked_sndr(0.0, 0.0), abs=0.3)
+
+
+def test_switches_that_follow_the_input_distort_the_tone():
+    # 0.2 to 8 kohm on the 1.6 pF MSB node is a lag of 0.3 to 13 ns, up to 18 mV at this
+    # slope. A resistance that is linear in the input would cancel between the two sides.
+    flat = tracked_sndr(200.0, 200.0)
+    assert tracked_sndr(200.0, 8000.0) < flat - 6
+    assert flat - 6 < tracked_sndr(200.0, 2000.0) < flat - 1
+
+
+def test_moving_input_without_switch_resistance_fails():
+    model = SarModel(read_array_netlist(array_netlist()), parameters(), mismatch=False)
+    with pytest.raises(ModelError, match="switch resistance"):
+        model.convert([0.1], slope=[1e6])
+
+
 def test_offset_moves_the_transfer_by_its_own_size():
     model = SarModel(read_array_netlist(array_netlist()), parameters(comparator_offset=3 * LSB),
                      mismatch=False)
