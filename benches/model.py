@@ -23,7 +23,6 @@ RAMP_OVERRANGE_LSB = 4
 SINE_LENGTH = 4096
 SINE_FRACTION = 0.49
 SINE_DBFS = -0.5
-SAMPLE_RATE = 1e6
 
 
 BENCH = Bench("model")
@@ -40,15 +39,6 @@ def ramp(vref):
     lsb = 2 * vref / 2**BITS
     span = vref + RAMP_OVERRANGE_LSB * lsb
     return np.linspace(-span, span, RAMP_SAMPLES_PER_CODE * 2**BITS)
-
-
-def sine(vref):
-    """Samples of the test tone, their slopes (volts a second) and its cycle count."""
-    cycles = coherent_cycles(SINE_LENGTH, SINE_FRACTION)
-    amplitude = vref * 10 ** (SINE_DBFS / 20)
-    phase = 2 * np.pi * cycles * np.arange(SINE_LENGTH) / SINE_LENGTH + 0.3
-    frequency = cycles * SAMPLE_RATE / SINE_LENGTH
-    return amplitude * np.sin(phase), 2 * np.pi * frequency * amplitude * np.cos(phase), cycles
 
 
 def main():
@@ -88,9 +78,10 @@ def main():
         print(f"model_cpu_s = {cpu_seconds():.1f}")
         return
 
-    signal, slope, cycles = sine(vref)
+    cycles = coherent_cycles(SINE_LENGTH, SINE_FRACTION)
     try:
-        sine_codes = model.convert(signal, slope, noise=True, seed=FIRST_SEED + DRAWS)
+        signal, sampled = model.tone(vref * 10 ** (SINE_DBFS / 20), cycles, SINE_LENGTH)
+        sine_codes = model.convert(signal, sampled, noise=True, seed=FIRST_SEED + DRAWS)
         tones = [tone_figures(codes, cycles, BITS) for codes in sine_codes]
         ideal = SarModel(netlist, parameters, draws=1, mismatch=False)
         transfer_vin = ramp(vref)

@@ -23,6 +23,8 @@ PERIOD = 50e-9
 FIRST_DECISION = 2 * PERIOD
 FIRST_SETTLE = 48.5e-9
 SETTLE = 23.5e-9
+FRAME = 20 * PERIOD
+TRACK_TIME = 6.5 * PERIOD
 
 
 class ModelError(ValueError):
@@ -71,6 +73,8 @@ class Parameters:
                 raise ModelError(f"parameter {value!r} is not a finite number")
         if self.vref <= 0 or self.mismatch_sigma_um < 0 or self.comparator_noise < 0:
             raise ModelError("vref must be positive, mismatch and noise not negative")
+        if any(min(ohms) <= 0 for _, ohms in self.switch_tables.values()):
+            raise ModelError("a switch resistance is not positive")
         if not self.unit_farads or min(self.unit_farads.values()) <= 0:
             raise ModelError("no positive unit capacitance")
 
@@ -258,21 +262,36 @@ class SarModel:
                 if node.startswith(prefix):
                     tracked[side] += farads
 
-    def tracking_lag(self, vinp, vinn, slope):
-        """How far each driven node trails its input at the sampling instant (volts, one
-        row a node), from its switch's resistance at that input and the source's."""
+    def tone(self, amplitude, cycles, length, phase=0.3):
+        """Samples of a coherent tone at one a frame, and the level each driven node holds
+        at its sampling instant, one row a node.
+
+        Each node tracks its side's input through its switch and the source as a first-order
+        RC for TRACK_TIME, from the level the last conversion left on it, so a node whose
+        switch is slow keeps part of that level."""
         parameters = self.parameters
-        lag = np.empty((len(self.driven), vinp.size))
+        vref = parameters.vref
+        omega = 2 * np.pi * cycles / (length * FRAME)
+        angle = 2 * np.pi * cycles * np.arange(length) / length + phase
+        vin = amplitude * np.sin(angle)
+        left = self.node_levels(ideal_codes(np.roll(vin, 1), vref)) * vref
+        levels = np.empty((len(self.driven), length))
         for place, node in enumerate(self.driven):
             if node not in parameters.switch_tables:
                 raise ModelError(f"no switch resistance for {node}, so a moving input cannot be tracked")
             side = "p" if node.startswith(SIDES["p"][1]) else "n"
-            level, side_slope = (vinp, slope / 2) if side == "p" else (vinn, -slope / 2)
-            levels, ohms = parameters.switch_tables[node]
-            tau = (np.interp(level, levels, ohms) * self.track_capacitance[node]
+            sign = 1.0 if side == "p" else -1.0
+            inputs, ohms = parameters.switch_tables[node]
+            # an input switch's resistance grows about exponentially as its drive falls
+            resistance = np.exp(np.interp(vref / 2 + sign * vin / 2, inputs, np.log(ohms)))
+            tau = (resistance * self.track_capacitance[node]
                    + parameters.source_ohms * self.side_capacitance[side])
-            lag[place] = tau * side_slope
-        return lag
+            lag = np.arctan(omega * tau)
+            swing = sign * amplitude / 2 / np.sqrt(1 + (omega * tau) ** 2)
+            settled = vref / 2 + swing * np.sin(angle - lag)
+            at_start = vref / 2 + swing * np.sin(angle - omega * TRACK_TIME - lag)
+            levels[place] = settled + (left[:, place] - at_start) * np.exp(-TRACK_TIME / tau)
+        return vin, levels
 
     def node_levels(self, code):
         """Driven node levels (0 or 1 times vref) for integer codes, P side then N side."""
@@ -336,25 +355,26 @@ class SarModel:
                                            - self.gain[:, :, n_above] * rise[n_above])
         return set_error, clear_error
 
-    def convert(self, vin, slope=None, noise=False, seed=2, chunk=8192):
-        """Codes for differential inputs vin (volts) moving at slope (volts a second, none
-        for a still input), one row a draw."""
+    def convert(self, vin, sampled=None, noise=False, seed=2, chunk=8192):
+        """Codes for differential inputs vin (volts), one row a draw. sampled holds the
+        driven nodes' levels at the sampling instant (from tone) where they did not settle
+        to the input."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
         if vin.ndim != 1 or not np.all(np.isfinite(vin)):
             raise ModelError("the inputs must be one row of finite numbers")
-        if slope is not None:
-            slope = np.broadcast_to(np.asarray(slope, dtype=float), vin.shape)
-            if not np.all(np.isfinite(slope)):
-                raise ModelError("a slope is not finite")
+        if sampled is not None:
+            sampled = np.asarray(sampled, dtype=float)
+            if sampled.shape != (len(self.driven), vin.size) or not np.all(np.isfinite(sampled)):
+                raise ModelError("the sampled levels must be finite, one row a driven node")
         rng = np.random.default_rng(seed)
         codes = np.empty((self.draws, vin.size), dtype=int)
         for start in range(0, vin.size, chunk):
             part = slice(start, start + chunk)
-            codes[:, part] = self._convert_chunk(vin[part], None if slope is None else slope[part],
+            codes[:, part] = self._convert_chunk(vin[part], None if sampled is None else sampled[:, part],
                                                  noise, rng)
         return codes
 
-    def _convert_chunk(self, vin, slope, noise, rng):
+    def _convert_chunk(self, vin, sampled, noise, rng):
         parameters = self.parameters
         vref = parameters.vref
         draws, samples = self.draws, vin.size
@@ -364,9 +384,10 @@ class SarModel:
         inverse = np.linalg.inv(self.balance)
 
         # floating nodes after sampling, less the part the DAC sets
-        offset = -(self.input_gain_p[:, :, None] * vinp + self.input_gain_n[:, :, None] * vinn)
-        if slope is not None:
-            offset += self.gain @ self.tracking_lag(vinp, vinn, slope)
+        if sampled is None:
+            offset = -(self.input_gain_p[:, :, None] * vinp + self.input_gain_n[:, :, None] * vinn)
+        else:
+            offset = -(self.gain @ sampled)
         if noise:
             temperature = parameters.temperature_c + 273.15
             charge = rng.standard_normal((draws, len(self.floating), samples))

@@ -128,14 +128,12 @@ def tracked_sndr(low_ohms, high_ohms):
                 for node in SarModel(netlist, parameters(), mismatch=False).driven}
     model = SarModel(netlist, parameters(switch_tables=switches), mismatch=False)
     cycles = coherent_cycles(4096, 0.49)
-    phase = 2 * np.pi * cycles * np.arange(4096) / 4096 + 0.3
-    amplitude = VREF * 10 ** (-0.5 / 20)
-    slope = 2 * np.pi * cycles * 1e6 / 4096 * amplitude * np.cos(phase)
-    return tone_figures(model.convert(amplitude * np.sin(phase), slope)[0], cycles).sndr_db
+    vin, sampled = model.tone(VREF * 10 ** (-0.5 / 20), cycles, 4096)
+    return tone_figures(model.convert(vin, sampled)[0], cycles).sndr_db
 
 
 def test_flat_switches_only_delay_the_tone():
-    assert tracked_sndr(200.0, 200.0) == pytest.approx(tracked_sndr(0.0, 0.0), abs=0.3)
+    assert tracked_sndr(200.0, 200.0) == pytest.approx(tracked_sndr(1.0, 1.0), abs=0.3)
 
 
 def test_switches_that_follow_the_input_distort_the_tone():
@@ -146,10 +144,20 @@ def test_switches_that_follow_the_input_distort_the_tone():
     assert flat - 6 < tracked_sndr(200.0, 2000.0) < flat - 1
 
 
+def test_switch_too_slow_to_track_keeps_the_last_level():
+    netlist = read_array_netlist(array_netlist())
+    switches = {node: (np.array([0.0, VREF]), np.array([1e12, 1e12]))
+                for node in SarModel(netlist, parameters(), mismatch=False).driven}
+    model = SarModel(netlist, parameters(switch_tables=switches), mismatch=False)
+    vin, sampled = model.tone(0.5, 3, 256)
+    left = model.node_levels(ideal_codes(np.roll(vin, 1), VREF)).T * VREF
+    assert np.allclose(sampled, left, atol=1e-3)
+
+
 def test_moving_input_without_switch_resistance_fails():
     model = SarModel(read_array_netlist(array_netlist()), parameters(), mismatch=False)
     with pytest.raises(ModelError, match="switch resistance"):
-        model.convert([0.1], slope=[1e6])
+        model.tone(0.5, 3, 256)
 
 
 def test_offset_moves_the_transfer_by_its_own_size():
