@@ -71,10 +71,26 @@ Parameters
        levels (block run model_leak); it is integrated over each trial at the level the
        charge balance gives
    * - Input tracking
-     - sample_boot's gate drive at the sampling instant for five input levels (block run
-       model_boot), then the on-resistance of each node's input switches at that drive (block
-       run model_switch); each node trails a moving input by (R_switch C_node + 1 kohm
-       C_side) times its slope
+     - sample_boot's gate drive at the sampling instant for five input levels, with the gates
+       of the array's input switches as its load (block run model_boot), then the
+       on-resistance of each node's input switches at that drive (block run model_switch)
+
+Each driven node tracks its side's input through its switches and the 1 kohm source as a
+first-order RC, with tau = R_switch(VIN) C_node + 1 kohm C_side, for the 325 ns from TRACK
+rising to the sampling instant. It starts from the level that the last conversion left on it,
+so for a tone the sampled level is
+
+.. math::
+
+   V_j = S(t_s) + (V_{j,last} - S(t_s - 325\,ns))\, e^{-325\,ns / \tau}
+
+where S is the RC's steady response to the sine (attenuated by 1 / sqrt(1 + (omega tau)^2)
+and delayed by atan(omega tau) / omega). The switch resistance is interpolated in its
+logarithm between the five levels, as it grows about exponentially once the gate drive
+falls toward the threshold. The last level comes from the ideal code of the sample before.
+A resistance that is flat, or linear in the input, only delays the tone, since the two sides
+cancel it, so the term matters only where sample_boot fails to hold VG a constant VDD
+above VIN.
 
 The model bench (benches/model.py) runs 100 draws from seed 1. Its ramp holds 32 samples a
 code and has no noise, and its sine is 4096 samples of a tone at -0.5 dBFS with 2007 cycles,
@@ -109,25 +125,36 @@ extracted cdac and the schematic comparator and sample_boot:
      - 0.265
      - 60.8
      - 110 uV
-     - 10.2 s
+     - 11.4 s
    * - slow
      - 0.339
      - 0.265
-     - 60.9
+     - 60.8
      - 84 uV
-     - 9.5 s
+     - 11.2 s
    * - fast
      - 0.339
      - 0.256
      - 60.7
      - 145 uV
-     - 10.0 s
+     - 10.6 s
+
+CPU is that of the bench's command, of which the block runs take 7.1 to 8.0 s. The DNL is
+the same at every corner because the draws are the same and the array's ratios hardly move.
+Inside a convert run the block runs without the tracking runs take 5.6 to 6.0 s of CPU
+(model_cpu_s), and model_error_lsb was 1 at typical (vin = 0.9502 V), 0 at slow
+(0.10645 V) and 1 at fast (-0.94824 V) in one convert run each.
 
 The model's codes at the 32 recorded convert runs (runs/model_codes.txt, ``make model-codes``)
 equal the transistors' codes at slow, and differ by 1 LSB at typical (999 for 998 at
 vin = 0.9502 V in the first frame) and at fast at the four outer levels, where the
 transistors lean toward mid-scale from the comparator's kick during the decision. The model
 has no parameter for that kick.
+
+The planted fault tests/faults/sample_boot_small_boot_cap.patch draws the boot capacitor's
+units at 3 x 3 um instead of 20 x 20 um. The input switches of the MSB node then reach
+15 kohm at an input of Vref, and the model's SNDR at typical falls to about 43 dB, which
+model_sndr catches.
 
 What the model leaves out
 -------------------------
@@ -139,6 +166,8 @@ What the model leaves out
   Both add to the two sides alike.
 - The latch's own noise and its decision time, so no metastable decision.
 - Jitter of the sampling instant and the noise of the 1 kohm source and of the references.
+- The tracking of the bridge node V1, whose sampled level does not reach the top plates,
+  and the sampling error of the ramp, which is taken as still.
 - Mismatch of the parasitic capacitors and of the drivers. Only the cap_cmim units are drawn.
 - Leakage at any input but the level it was swept at: V1's leakage is taken with its input
   switch's far side at Vref / 2.

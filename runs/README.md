@@ -15,6 +15,7 @@ file says otherwise, and the last column says which state of the design each one
 | sweep_shunt12.txt | `make sweep CANDIDATES=shunt12` | every convert run with the chosen setting (chgtol = 1e-15 at reltol = 5e-4 with a 1 Tohm node shunt): all 32 go through; code error 0 LSB at typical (both conversions) and at slow, and 1 LSB at fast at vin = -0.94824, -0.7373, 0.73926 and 0.9502 V, each toward mid-scale; active_uw 45.3 to 49.5 uW; 513 to 572 s of CPU at typical (two frames), 294 to 337 s at slow and 240 to 266 s at fast, with 6 to 15 runs sharing the 8 cores | the extracted cdac with the v1 mend and the latch capacitors (57c3096, the circuits of 4940203) |
 | sweep_shunt12_tight.txt | `make sweep CANDIDATES=shunt12_tight` | every convert run with the tight reference for the chosen setting (reltol = 3e-4, chgtol = 1e-15, 1 Tohm node shunt): 31 of 32 go through with the same codes as the chosen setting; the typical run at vin = -0.31543 V lost its operating point (gmin stepping, source stepping and the transient operating point all failed, node refp_l) and the typical run at 0.31738 V needed the transient operating point; 661 to 715 s of CPU at typical (two frames), 331 to 380 s at slow and 291 to 315 s at fast, with 6 to 15 runs sharing the 8 cores | the extracted cdac with the v1 mend and the latch capacitors (57c3096, the circuits of 4940203) |
 | sweep_chgtol.txt | `make sweep CANDIDATES=chgtol` | every convert run with the tight reference of the setting chosen before the node shunt was raised (10 Gohm), chgtol = 1e-15 at reltol = 3e-4: all 32 go through; 655 to 718 s of CPU at typical (two frames), 388 to 423 s at slow and 319 to 358 s at fast, with eight runs on six cores beside a CI run on the other two | the extracted cdac with the v1 mend and the latch capacitors (d41cefd, whose local changes were docs and the open list; the circuits of 4940203) |
+| model_codes.txt | `make model-codes` | the model's code, with each corner's block runs and no mismatch or noise, against the transistors' code of every conversion in sweep_shunt12.txt: equal at slow, 1 LSB apart at typical (999 for 998 at vin = 0.9502 V in the first frame) and at fast at the four outer levels, where the transistors lean toward mid-scale; the block runs took 4.4 to 5.4 s of CPU at each corner | the model at the revision on the record's first line, on the circuits of cb6b884, against the codes of 57c3096 |
 | sweep_compare.txt | `make sweep-compare` | the chosen setting's codes against the tight reference's, conversion by conversion: the same code in all 42 conversions that both made; the two conversions of the typical run at vin = -0.31543 V have no reference code, since that reference run lost its operating point, so the target exits with an error | sweep_shunt12.txt and sweep_shunt12_tight.txt; the same code in all 44 conversions of sweep_chgtol_mid.txt and sweep_chgtol.txt under the 10 Gohm shunt, in this file at 20b1dee |
 | sweep_trtol14_klu.txt | `make sweep CANDIDATES=trtol14_klu` | every convert run (10 levels at each corner and the two LSB levels at typical, two frames at typical) with the chosen settings: all 32 go through, 230 to 490 s of CPU each with eight runs sharing the machine | the schematic cdac, before the lean driver and the gated registers |
 | sweep_trtol20_klu.txt | `make sweep CANDIDATES=trtol20_klu` | the same runs with trtol = 20: three stop (typical vin = -0.10449 V, slow 0.52832 V and 0.95020 V), each as the comparator latch flips inside one step | the schematic cdac, before the lean driver and the gated registers |
