@@ -254,6 +254,8 @@ Vnode node 0 0
 .end
 """
 
+TRIP_SPAN = 12.8e-3
+
 FIXED_NETS = {"vss": "0", "vdd": "vdd", "vcm": "vcm", "vgt": "0", "vgp": "0", "vgn": "0",
               "vinp": "vinp", "vinn": "vinn"}
 
@@ -363,8 +365,11 @@ def comparator_figures(work, header, netlist_path, stdcells, vcm):
     .noise over the preamp's integration window)."""
     figures = run_deck(work, "model_comparator", COMPARATOR_DECK.format(
         title="model block run: comparator trip point and noise", header=header,
-        netlist=netlist_path, stdcells=stdcells, vcm=vcm, span=12.8e-3, halvings=8))
+        netlist=netlist_path, stdcells=stdcells, vcm=vcm, span=TRIP_SPAN, halvings=8))
     offset = need(figures, "offset_v", "model_comparator")
+    if abs(offset) > 0.99 * TRIP_SPAN:
+        raise BlockRunError(f"block run model_comparator: the trip point lies at the edge of the "
+                            f"+-{TRIP_SPAN * 1e3:.1f} mV search, so the comparator never flipped there")
     noise = need(figures, "noise_v", "model_comparator")
     if noise <= 0:
         raise BlockRunError("block run model_comparator: the noise is not positive")

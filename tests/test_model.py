@@ -190,7 +190,7 @@ def test_small_netlist_is_read():
     assert [words[0] for words in netlist.devices] == ["X20", "X21"]
 
 
-def test_kit_coefficient_is_read(tmp_path):
+def test_kit_coefficient_is_read():
     assert cmim_mismatch(CASES) == pytest.approx(0.01)
 
 
