@@ -7,7 +7,8 @@ import subprocess
 
 import numpy as np
 
-from ratio_sar.model import DRIVEN_NODES, SIDES, ModelError, Parameters, read_array_netlist
+from ratio_sar.model import (DRIVEN_NODES, SIDES, ModelError, Parameters, check_units,
+                             read_array_netlist)
 from ratio_sar.waveform import WaveformError, read_wrdata
 
 
@@ -443,6 +444,7 @@ def gather(work, header, netlist_path, vref, temperature_c, comparator=True, tra
     vcm = vref / 2
     try:
         netlist = read_array_netlist(netlist_text)
+        check_units(netlist)
     except ModelError as error:
         raise BlockRunError(str(error)) from error
     tables, unit_farads = leak_and_units(work, header, netlist_path, netlist, stdcells, vcm)
