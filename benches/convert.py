@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Convert bench: the whole macro on transistors converting one DC level after wake."""
 import argparse
-import os
 import pathlib
 import re
 import subprocess
@@ -11,6 +10,9 @@ import resource
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.bench import Bench  # noqa: E402
+from ratio_sar.block_runs import BlockRunError, gather  # noqa: E402
+from ratio_sar.model import ModelError, SarModel  # noqa: E402
 from ratio_sar.waveform import (WaveformError, average_power, conversion_figures,  # noqa: E402
                                 ideal_code, read_codes, read_wrdata, rising_edges)
 
@@ -105,16 +107,26 @@ wrdata {waves} v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d
 """
 
 
-def fail(message):
-    print(f"convert: {message}", file=sys.stderr)
-    sys.exit(1)
+BENCH = Bench("convert")
+fail, environment = BENCH.fail, BENCH.environment
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        fail(f"{name} is not set")
-    return value
+def cpu_seconds(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
+
+
+def model_code(work, header, netlist, vin, vref):
+    """The model's code at vin with this corner's block runs, no mismatch and no noise.
+    The input is still, so the input tracking runs are left out."""
+    start = cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN)
+    try:
+        array, parameters, _ = gather(work, header, netlist, vref, BENCH.number("SIGNOFF_TEMP"),
+                                      tracking=False)
+        code = int(SarModel(array, parameters, draws=1, mismatch=False).convert([vin])[0, 0])
+    except (BlockRunError, ModelError) as error:
+        fail(f"model: {error}")
+    return code, cpu_seconds(resource.RUSAGE_SELF) + cpu_seconds(resource.RUSAGE_CHILDREN) - start
 
 
 def main():
@@ -157,6 +169,9 @@ def main():
     except WaveformError as error:
         fail(str(error))
 
+    # The model's block runs go first, so that a broken one stops the bench before the long run
+    predicted, model_cpu = model_code(work, header, netlist, vin, vref)
+
     deck = work / "convert.sp"
     waves = work / "convert.dat"
     log = work / "convert.log"
@@ -172,10 +187,10 @@ def main():
         en_rise=en_rise, en_end=en_rise + RAMP, stop=stop, max_step=options.max_step,
         options=options.options, waves=waves))
 
+    before = cpu_seconds(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
                             cwd=work, stdin=subprocess.DEVNULL)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = cpu_seconds(resource.RUSAGE_CHILDREN) - before
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         fail(f"ngspice exited with {result.returncode}; see {log}")
@@ -218,8 +233,10 @@ def main():
             fail(str(error))
 
     for number, (edge, code) in enumerate(conversions, start=1):
-        print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}")
+        print(f"conversion {number}: code {code} at {edge * 1e9:.1f} ns, ideal {expected}, "
+              f"model {predicted}")
     print(f"code_error_lsb = {worst}")
+    print(f"model_error_lsb = {max(abs(code - predicted) for _, code in conversions)}")
     if wake is not None:
         print(f"wake_ns = {wake * 1e9:.1f}")
     else:
@@ -227,6 +244,9 @@ def main():
     if active is not None:
         print(f"active_uw = {active * 1e6:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print("note: model_error_lsb compares the transistors' codes with the model's, which has "
+          "this corner's block runs and no mismatch or noise")
 
 
 if __name__ == "__main__":
