@@ -31,6 +31,24 @@ A clock gate for each trial bit saved no CPU
    trial register at its eleven write edges, and the next trial value comes from the lowest
    set bit of the register, for 197 s.
 
+The netlist's reset released a clock early in the logic bench
+   The first run of the logic bench on the Yosys netlist, with the kit's stdcell Verilog
+   models, counted 79 failures where the RTL had none. The kit's models carry no delay, so
+   the flops that leave reset on the synchronizer's output took the same GCLK edge that
+   released them, and FAST fell one clock early. The netlist runs now carry typical cell
+   delays in an SDF file that OpenSTA writes from the netlist, and the bench fails on any
+   SDF error, because Icarus silently drops an SDF file whose typical values are empty. The
+   ten DATA latches run without delay, since Icarus cannot find their escaped names in the
+   SDF file.
+
+The flow's netlist in every convert run
+   The flow's final netlist of sar_core holds 179 cells against the Yosys netlist's 111 (41
+   port buffers, a clock tree of 14 buf_8 and resized flops). One typical convert run at
+   vin = 0.10645 V on it gave the same codes and wake but took 747 s of CPU against 496 s,
+   which across the 30 level and corner runs would take the CI held to 2 cores past its
+   110 minutes. The sleep bench and the two convert_lsb runs simulate the flow's netlist,
+   and the other convert runs keep the Yosys netlist with its two buffers.
+
 Trial bits in latches raced the comparator
    Holding the trial bits in latches open while GCLK was low closed them at the same rising
    edge that fires the comparator, so a captured decision could race the comparator's next
@@ -95,6 +113,14 @@ Unmatched node time constants
 Operating point of vcm_wake at -40 C
    Every array node floats while VG and RUN are low, and the operating point failed. The
    bench sets ``rshunt=1e12``.
+
+Operating point of the model's cdac runs
+   The model's 16 ns step run of the extracted cdac lost its operating point at typical and
+   slow without a node shunt (ngspice fell back to a transient operating point), and 1 Tohm
+   was not enough at slow, because every array node floats behind open switches. The step
+   run shunts every node through 10 Gohm, which over 16 ns moves a top plate by far less
+   than its settling error, and the leakage run is a small deck of copies of the devices on
+   the floating nodes instead of the whole array.
 
 Slow small nodes on the extracted cdac
    On the extracted cdac dac_tau read 6.15 ns at slow and 8.19 ns at fast against 3.1 ns. The
