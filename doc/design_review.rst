@@ -219,10 +219,15 @@ it was reviewed again by a reviewer who had not worked on it.
      - Hides a fault
      - The layout fault moves one p9 unit of the P array to p8 in layout/cdac.tcl, so p9 has
        255 units and p8 has 129. The circuit fault that moves a model figure will be planted
-       in a block whose schematic feeds the model.
+       in a block whose schematic feeds the model. The model takes sample_boot's gate drive
+       and the input switches' resistance from block runs on the schematic, and the fault
+       draws the boot capacitor's units at 3 x 3 um instead of 20 x 20 um, which a copy of the
+       line above it would give. A comparator slip was tried first, but a preamp pair drawn
+       ten times too small only raised the noise estimate to 216 uV (about 60.4 dB).
      - The fault ``cdac_p9_unit_on_p8`` of signoff/cdac.toml, a patch applied to a copy and
-       caught by the transfer row on the extracted cdac at 0.90 to 0.91 LSB against 0.2 LSB.
-       The model's fault is pending with the model.
+       caught by the transfer row on the extracted cdac at 1.03 to 1.04 LSB against 0.2 LSB,
+       and the fault ``sample_boot_small_boot_cap`` of signoff/sar_adc.toml, caught by
+       ``model_sndr`` at 42.8 dB against 56 dB (the model bench at typical).
    * - U5
      - A configuration of kind analog for the drawn cdac cannot include the kind-models limits.
      - Blocks a row and CI

@@ -100,22 +100,26 @@ whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failed is listed in `signoff/pending`.
 
 ```sh
-python3 -m pip install -r requirements.txt && make          # set up, build the logic netlists
+python3 -m pip install -r requirements.txt && make          # set up, build the logic netlists and run the flow
 make convert-typical                                        # one conversion at the typical corner
 make test                                                   # unit tests and the whole sign-off
 ```
 
-`bash .ci/run` does all three from a fresh clone. `make test` runs the unit tests, the own
-layout checks of the drawn cdac (`make layout-check`, which draws it first with `make layout`)
-and both configurations, signoff/cdac.toml and signoff/sar_adc.toml, each ending in its own
-verdict line. Runs that are too long for CI are make targets whose output is kept in `runs/`:
-`make sleep-no-header`, `make step`, `make convert-en-late`, `make families` (short runs
-around every recorded simulator stop, under today's and the chosen setting), `make sweep`
-(every convert run for each candidate simulator setting), `make sweep-compare` (the chosen
-setting's codes against the tight reference's, run by run), `make settings-check` (the chosen
-setting against half of every tolerance and of the maximum step), `make benchmark` (CPU of one
-convert run at each corner) and `make crossings` (the block benches at the crossings of the
-corner ranges). `make layout-png` draws doc/cdac_layout.png from the GDS.
+`bash .ci/run` does all three from a fresh clone. `make` synthesizes the logic and runs the stock
+OpenROAD flow on both logic blocks (`make flow-netlists`, about 2.5 minutes), whose final
+netlists the sleep bench and the LSB convert runs simulate. `make test` runs the unit tests,
+the own layout checks of the drawn cdac (`make layout-check`, which draws it first with
+`make layout`) and both configurations, signoff/cdac.toml and signoff/sar_adc.toml, each
+ending in its own verdict line. Runs that are too long for CI are make targets whose output
+is kept in `runs/`: `make sleep-no-header`, `make step`, `make convert-en-late`, `make families`
+(short runs around every recorded simulator stop, under today's and the chosen setting),
+`make sweep` (every convert run for each candidate simulator setting), `make sweep-compare`
+(the chosen setting's codes against the tight reference's, run by run), `make settings-check`
+(the chosen setting against half of every tolerance and of the maximum step), `make benchmark`
+(CPU of one convert run at each corner), `make crossings` (the block benches at the crossings
+of the corner ranges) and `make model-codes` (the model's codes against a recorded sweep).
+`make datasheet-plots` draws the datasheet's curves from runs it makes itself, and
+`make layout-png` draws doc/cdac_layout.png from the GDS.
 
 ## Layout of the repository
 
@@ -123,11 +127,11 @@ corner ranges). `make layout-png` draws doc/cdac_layout.png from the GDS.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top level sar_adc |
 | rtl/ | sar_wake and sar_core in SystemVerilog |
-| scripts/ | synthesis script, the SPICE writer for the stdcell netlists, the experiment, sweep and stop-family runners |
-| benches/ | ngspice decks and the convert command bench |
-| ratio_sar/ | measurement code (codes, edges, power) used by the benches |
+| scripts/ | synthesis script, the stock flow's configuration, the SPICE writer for the stdcell netlists, the datasheet's plots, the experiment, sweep and stop-family runners |
+| benches/ | ngspice decks, and the convert, model, logic and flow command benches with the logic testbenches |
+| ratio_sar/ | the model and its block runs, and the measurement code (codes, edges, power, DNL and INL, spectrum, logic and flow reports) used by the benches |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | unit tests of the measurement code, the logic bench, planted faults, experiment patches and test inputs |
-| doc/ | architecture, design review, design failures |
+| doc/ | datasheet, architecture, model, design review, design failures, and the datasheet's curves |
 | layout/ | the Magic script that draws the cdac, and the own KLayout checks |
 | runs/ | recorded runs outside CI |
