@@ -155,9 +155,9 @@ build/layout/cdac.gds: layout/cdac.tcl layout/row_cells.tcl
 	    > magic.log 2>&1 < /dev/null
 	test -s $@
 
-# The project's own LU.b and wide-metal spacing checks of the drawn cdac
+# The project's own LU.b, wide-metal spacing and common-centroid checks of the drawn cdac
 layout-check: layout
-	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac
+	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac --centroid
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png

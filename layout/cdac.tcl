@@ -80,17 +80,20 @@ load cdac -silent
 # hold the small groups about the bridge, whose units are
 #   lb, lc   landing units of B and C, both plates on v1
 # and every other slot is a dummy. Each entry is node, column, first and last row,
-# and the Metal4 lane that takes the node's bottom plate down under its column.
+# and the Metal4 lane that takes the node's bottom plate down under its column. B and
+# C take theirs under the v1 column instead, one on each side of the v1 lane, so that
+# the v1 lane faces them rather than VSS and they keep the coupling to v1 that sets
+# the weight of bit 0.
 set outer {p9 p9 p9 p9 p9 p9 p9 p9 p8 p8 p8 p8 p7 p7 p6}
 set middle {
     p5 15 4 11 centre    p5 23 5 12 centre
     p4 16 6 9 centre     p4 22 7 10 centre
     p3 17 7 8 left       p3 21 8 9 right
     p2 17 9 9 right      p2 21 7 7 left
-    p1 18 7 7 left
-    pb 18 8 8 right      lb 18 9 9 -
-    v1 19 8 9 centre
-    pc 20 8 8 left       lc 20 9 9 -
+    p1 18 7 7 centre
+    pb 18 8 8 next       lb 18 9 9 -
+    v1 19 8 9 narrow
+    pc 20 8 8 previous   lc 20 9 9 -
 }
 array set units {p9 256 p8 128 p7 64 p6 32 p5 16 p4 8 p3 4 p2 2 p1 1 v1 2 pb 1 pc 1}
 
@@ -158,7 +161,8 @@ set y_vss [expr {$y_channel - 3.0}]
 
 proc lane_span {lane x} {
     global plate
-    set offsets {full {0 3.2} left {0.3 1.3} centre {1.1 2.1} right {1.9 2.9}}
+    set offsets {full {0 3.2} left {0.3 1.3} centre {1.1 2.1} right {1.9 2.9} narrow {1.4 1.8}
+        next {4.25 4.8} previous {-1.6 -1.05}}
     lassign [dict get $offsets $lane] low high
     return [list [expr {$x + $low}] [expr {$x + $high}]]
 }
@@ -326,19 +330,35 @@ proc draw_array {x0} {
         lassign [lane_span $lane [expr {$x0 + $column * $pitch_x}]] x_a x_b
         set y [expr {$y0 + $first * $pitch_y}]
         set y_track [track_top [lsearch $tracks $node]]
-        rect metal5 $x_a [expr {$y - 0.6}] $x_b $y
-        rect via4 [expr {$x_a + 0.2}] [expr {$y - 0.5}] [expr {$x_b - 0.2}] [expr {$y - 0.1}]
+        set x [expr {$x0 + $column * $pitch_x}]
+        set inset [expr {min(0.2, ($x_b - $x_a - 0.2) / 2)}]
+        if {$x_a >= $x && $x_b <= $x + $plate} {
+            rect metal5 $x_a [expr {$y - 0.6}] $x_b $y
+            rect via4 [expr {$x_a + $inset}] [expr {$y - 0.5}] [expr {$x_b - $inset}] [expr {$y - 0.1}]
+        } else {
+            # a lane under the next column: the stub turns along the gap, clear of
+            # that column's own plate
+            if {$x_a > $x} {
+                rect metal5 [expr {$x + 1.9}] [expr {$y - 0.9}] [expr {$x + $plate}] $y
+                rect metal5 $x [expr {$y - 0.9}] $x_b [expr {$y - 0.52}]
+            } else {
+                rect metal5 $x [expr {$y - 0.9}] [expr {$x + 1.3}] $y
+                rect metal5 $x_a [expr {$y - 0.9}] $x [expr {$y - 0.52}]
+            }
+            rect via4 [expr {$x_a + $inset}] [expr {$y - 0.81}] [expr {$x_b - $inset}] [expr {$y - 0.61}]
+            set y [expr {$y - 0.52}]
+        }
         rect metal4 $x_a [expr {$y_track - $track_width}] $x_b $y
-        rect via3 [expr {$x_a + 0.2}] [expr {$y_track - $track_width + 0.2}] [expr {$x_b - 0.2}] [expr {$y_track - 0.2}]
+        rect via3 [expr {$x_a + $inset}] [expr {$y_track - $track_width + 0.2}] [expr {$x_b - $inset}] [expr {$y_track - 0.2}]
     }
 
-    # v1 plate under the B and C lanes, so that they face v1
+    # v1 plate under the B and C lanes in the channel
     foreach exit $exits {
         lassign $exit node column first lane
         set span($node) [lane_span $lane [expr {$x0 + $column * $pitch_x}]]
     }
-    set x_b [lindex $span(pb) 0]
-    set x_c [lindex $span(pc) 1]
+    set x_b [tcl::mathfunc::min {*}$span(pb) {*}$span(pc)]
+    set x_c [tcl::mathfunc::max {*}$span(pb) {*}$span(pc)]
     set y_low [expr {[track_top [lsearch $tracks v1]] - $track_width}]
     rect metal3 [expr {$x_b - 0.3}] $y_low [expr {$x_c + 0.3}] [expr {$y_low + $v1_plate}]
 }

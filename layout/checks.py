@@ -1,4 +1,4 @@
-"""LU.b and wide-metal spacing checks of an SG13G2 layout."""
+"""LU.b, wide-metal spacing and common-centroid checks of an SG13G2 layout."""
 
 import argparse
 import math
@@ -45,6 +45,17 @@ for number in range(2, 6):
 SPACING_RULES.append(("TM2.bR", "topmetal2", 5.0, 50.0, 5.0))
 
 MARKERS_SHOWN = 10
+
+# Capacitor groups of each array, by the cell that places their units, and the
+# bare unit that places dummies and the ring
+GROUPS = {"unit_p9": "p9", "unit_p8": "p8", "unit_p7": "p7", "unit_p6": "p6", "unit_p5": "p5",
+          "unit_p4": "p4", "unit_p3": "p3", "unit_p2": "p2", "unit_p1": "p1",
+          "unit_b": "B", "unit_c": "C", "unit_v1": "V1"}
+BARE_UNIT = "unit"
+
+# Centroid bound in unit pitches, in each direction, for a single unit and for a group
+SINGLE_BOUND = 1.0
+GROUP_BOUND = 0.5
 
 
 class CheckError(Exception):
@@ -180,6 +191,77 @@ def report(rule, markers, meaning, summary, dbu, inset=0):
     return count
 
 
+def unit_instances(cell):
+    found = []
+    for instance in cell.each_inst():
+        name = instance.cell.name
+        if name == BARE_UNIT or name in GROUPS:
+            found.append((name, instance.dbbox().center()))
+    if not any(name in GROUPS for name, _ in found):
+        raise CheckError(f"cell {cell.name} places no unit of any group "
+                         f"({', '.join(sorted(GROUPS))})")
+    if not any(name == BARE_UNIT for name, _ in found):
+        raise CheckError(f"cell {cell.name} places no {BARE_UNIT} cell, so the arrays cannot be found")
+    return found
+
+
+def smallest_step(values):
+    steps = [b - a for a, b in zip(values, values[1:]) if b - a > 1e-3]
+    if not steps:
+        raise CheckError("the units stand in one line, so the pitch cannot be found")
+    return min(steps)
+
+
+def arrays_of(instances):
+    # Pitches from the placements, arrays split where the columns break off
+    xs = sorted({round(point.x, 3) for _, point in instances})
+    ys = sorted({round(point.y, 3) for _, point in instances})
+    pitch_x, pitch_y = smallest_step(xs), smallest_step(ys)
+    edges = [xs[0]] + [b for a, b in zip(xs, xs[1:]) if b - a > 1.5 * pitch_x]
+    arrays = [[] for _ in edges]
+    for name, point in instances:
+        index = max(number for number, edge in enumerate(edges) if round(point.x, 3) >= edge)
+        arrays[index].append((name, point))
+    return arrays, pitch_x, pitch_y
+
+
+def centroids(cell):
+    arrays, pitch_x, pitch_y = arrays_of(unit_instances(cell))
+    rows = []
+    for number, members in enumerate(arrays, start=1):
+        # The ring makes the array's outline symmetric about its centre
+        xs = [point.x for _, point in members]
+        ys = [point.y for _, point in members]
+        centre_x, centre_y = (min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2
+        for cell_name, group in GROUPS.items():
+            points = [point for name, point in members if name == cell_name]
+            if not points:
+                raise CheckError(f"array {number} has no units of group {group} ({cell_name})")
+            across = (sum(point.x for point in points) / len(points) - centre_x) / pitch_x
+            up = (sum(point.y for point in points) / len(points) - centre_y) / pitch_y
+            bound = SINGLE_BOUND if len(points) == 1 else GROUP_BOUND
+            rows.append((number, group, len(points), across, up, bound))
+    return rows, (pitch_x, pitch_y, len(arrays))
+
+
+def report_centroids(rows, pitch_x, pitch_y, count):
+    print(f"centroids in unit pitches ({pitch_x:g} um across, {pitch_y:g} um up) "
+          f"from the centre of each of {count} arrays")
+    misses = 0
+    for number, group, units, across, up, bound in rows:
+        # A hair of tolerance, so that a group exactly on its bound passes
+        off = max(abs(across), abs(up)) > bound + 1e-6
+        misses += off
+        # Adding zero turns a rounded -0.00 into +0.00
+        across, up = round(across, 2) + 0.0, round(up, 2) + 0.0
+        print(f"  array {number} {group:<3}{units:>5} unit{'' if units == 1 else 's'}  "
+              f"across {across:+6.2f}  up {up:+6.2f}  bound {bound:.1f}  {'OFF' if off else 'ok'}")
+    noun = "violation" if misses == 1 else "violations"
+    print(f"{'CC':<7}{misses:>6} {noun:<11} group centroid past its bound "
+          f"({len(rows)} groups in {count} arrays)")
+    return misses
+
+
 def run_checks(layout, cell, regions):
     dbu = layout.dbu
     counts = {}
@@ -206,6 +288,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
     parser.add_argument("--top", help="cell to check; the only top cell if omitted")
+    parser.add_argument("--centroid", action="store_true",
+                        help="also check that every capacitor group is centred on its array")
     parser.add_argument("--layer-map", type=Path,
                         help="KLayout layer properties; the kit's sg13g2.lyp if omitted")
     args = parser.parse_args()
@@ -214,8 +298,17 @@ def main():
         numbers = read_layer_map(args.layer_map or kit_layer_properties())
         layout, cell = read_top_cell(args.gds, args.top)
         regions = load_regions(layout, cell, numbers)
+        # groups read first, so that a drawing without them prints no rule at all
+        groups = centroids(cell) if args.centroid else None
         print(f"layout checks of {cell.name} in {args.gds}")
         failed = run_checks(layout, cell, regions)
+        rules = 1 + len(SPACING_RULES)
+        if groups:
+            rules += 1
+            rows, (pitch_x, pitch_y, count) = groups
+            misses = report_centroids(rows, pitch_x, pitch_y, count)
+            if misses:
+                failed["CC"] = misses
     except CheckError as error:
         print(f"layout checks not run: {error}", file=sys.stderr)
         print("verdict: ERROR, checks not run")
@@ -225,7 +318,7 @@ def main():
         listed = ", ".join(f"{rule} {count}" for rule, count in failed.items())
         print(f"verdict: FAIL, {sum(failed.values())} violations ({listed})")
         return 1
-    print(f"verdict: PASS, {1 + len(SPACING_RULES)} rules, no violation")
+    print(f"verdict: PASS, {rules} rules, no violation")
     return 0
 
 

@@ -253,3 +253,165 @@ def test_layer_absent_from_map_fails(tmp_path):
                          "  <source>1/0</source>\n </properties>\n</layer-properties>\n")
     path = write_layout(tmp_path / "lu.gds", tie())
     assert_not_run(run_checks(path, "--layer-map", str(layer_map)), "TopMetal2.drawing")
+
+
+# Common centroid
+# Arrays of bare units with group units at chosen slots, 4.0 um across and 4.4 um up,
+# so that a pitch taken the wrong way round shows as a factor of 1.1
+PITCH = (4.0, 4.4)
+GROUP_CELLS = {"p9": "unit_p9", "p8": "unit_p8", "p7": "unit_p7", "p6": "unit_p6",
+               "p5": "unit_p5", "p4": "unit_p4", "p3": "unit_p3", "p2": "unit_p2",
+               "p1": "unit_p1", "B": "unit_b", "C": "unit_c", "V1": "unit_v1"}
+
+# Every group centred on slot (5, 4) of an 11 x 9 array, the single units and V1 round it
+CENTRED = {"p1": [(5, 4)], "B": [(4, 4)], "C": [(6, 4)], "V1": [(5, 3), (5, 5)],
+           "p9": [(3, 4), (7, 4)], "p8": [(5, 2), (5, 6)], "p7": [(3, 3), (7, 5)],
+           "p6": [(3, 5), (7, 3)], "p5": [(2, 4), (8, 4)], "p4": [(4, 2), (6, 6)],
+           "p3": [(6, 2), (4, 6)], "p2": [(2, 3), (8, 5)]}
+
+
+def write_arrays(path, arrays, columns=11, rows=9, unit="unit", top="cdac"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(top)
+    bare = layout.create_cell(unit)
+    bare.shapes(layout.layer(*GDS["metal5"])).insert(db.DBox(0, 0, 3.2, 3.2))
+    wrappers = {}
+    for group, name in GROUP_CELLS.items():
+        wrappers[group] = layout.create_cell(name)
+        wrappers[group].insert(db.DCellInstArray(bare.cell_index(), db.DTrans(0, 0)))
+    x0 = 0.0
+    for placements in arrays:
+        taken = {slot: group for group, slots in placements.items() for slot in slots}
+        # ring included
+        for column in range(-1, columns + 1):
+            for row in range(-1, rows + 1):
+                group = taken.get((column, row))
+                index = wrappers[group].cell_index() if group else bare.cell_index()
+                where = db.DTrans(x0 + column * PITCH[0], row * PITCH[1])
+                cell.insert(db.DCellInstArray(index, where))
+        x0 += (columns + 5) * PITCH[0]
+    layout.write(str(path))
+    return path
+
+
+def centroid_rows(result):
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"\s+array (\d+) (\S+)\s+(\d+) units?\s+across\s+(\S+)\s+up\s+(\S+)\s+"
+                         r"bound (\S+)\s+(ok|OFF)$", line)
+        if match:
+            number, group, units, across, up, bound, verdict = match.groups()
+            found[(int(number), group)] = (int(units), float(across), float(up), float(bound), verdict)
+    return found
+
+
+def moved(group, slots):
+    placements = dict(CENTRED)
+    placements[group] = slots
+    return placements
+
+
+def test_centred_groups_pass(tmp_path):
+    path = write_arrays(tmp_path / "cc.gds", [CENTRED, CENTRED])
+    result = run_checks(path, "--centroid")
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = centroid_rows(result)
+    assert len(rows) == 24
+    expected = {"B": (-1.0, 0.0), "C": (1.0, 0.0)}
+    for (number, group), row in rows.items():
+        assert row[1:3] == expected.get(group, (0.0, 0.0)) and row[4] == "ok"
+    assert rows[(1, "p1")][0] == 1 and rows[(1, "p1")][3] == 1.0
+    assert rows[(2, "p9")][0] == 2 and rows[(2, "p9")][3] == 0.5
+    assert "CC          0 violations" in result.stdout
+
+
+# p5 1.5 pitches across and 0.5 up, and the mirror image
+@pytest.mark.parametrize("slots, across, up", [
+    ([(6, 1), (7, 8)], 1.5, 0.5),
+    ([(4, 7), (3, 0)], -1.5, -0.5),
+])
+def test_group_off_across(tmp_path, slots, across, up):
+    path = write_arrays(tmp_path / "cc.gds", [CENTRED, moved("p5", slots)])
+    result = run_checks(path, "--centroid")
+    assert result.returncode == 1
+    assert centroid_rows(result)[(2, "p5")] == (2, across, up, 0.5, "OFF")
+    assert centroid_rows(result)[(1, "p5")][4] == "ok"
+    assert "CC          1 violation " in result.stdout
+    assert result.stdout.splitlines()[-1] == "verdict: FAIL, 1 violations (CC 1)"
+
+
+# V1 one pitch up, 4.4 um, and one pitch down
+@pytest.mark.parametrize("slots, up", [([(0, 5), (10, 5)], 1.0), ([(0, 3), (10, 3)], -1.0)])
+def test_group_off_up(tmp_path, slots, up):
+    result = run_checks(write_arrays(tmp_path / "cc.gds", [moved("V1", slots)]), "--centroid")
+    assert result.returncode == 1
+    assert centroid_rows(result)[(1, "V1")] == (2, 0.0, up, 0.5, "OFF")
+
+
+# A group on its bound passes and one past it fails
+@pytest.mark.parametrize("group, slots, verdict", [
+    ("p2", [(0, 4), (10, 5)], "ok"),
+    ("p2", [(0, 4), (10, 6)], "OFF"),
+    ("p1", [(4, 3)], "ok"),
+    ("p1", [(7, 6)], "OFF"),
+    ("B", [(6, 5)], "ok"),
+    ("B", [(3, 2)], "OFF"),
+])
+def test_bounds(tmp_path, group, slots, verdict):
+    result = run_checks(write_arrays(tmp_path / "cc.gds", [moved(group, slots)]), "--centroid")
+    assert centroid_rows(result)[(1, group)][4] == verdict
+    assert result.returncode == (0 if verdict == "ok" else 1), result.stdout
+
+
+def test_missing_group_fails(tmp_path):
+    placements = {group: slots for group, slots in CENTRED.items() if group != "p3"}
+    result = run_checks(write_arrays(tmp_path / "cc.gds", [CENTRED, placements]), "--centroid")
+    assert_not_run(result, "array 2 has no units of group p3")
+
+
+def test_layout_without_group_cells_fails(tmp_path):
+    result = run_checks(write_layout(tmp_path / "lu.gds", tie()), "--centroid")
+    assert_not_run(result, "places no unit of any group")
+
+
+def test_layout_without_bare_units_fails(tmp_path):
+    result = run_checks(write_arrays(tmp_path / "cc.gds", [CENTRED], unit="capacitor"), "--centroid")
+    assert_not_run(result, "places no unit cell")
+
+
+# The drawing itself, built from the script, and from a copy with one p2 unit two rows up
+ROOT = SCRIPT.parents[1]
+
+
+def build_cdac(tmp_path, patch=None):
+    work = tmp_path / "work"
+    (work / "layout").mkdir(parents=True)
+    for name in ("cdac.tcl", "row_cells.tcl"):
+        (work / "layout" / name).write_text((ROOT / "layout" / name).read_text())
+    if patch:
+        subprocess.run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=work, check=True,
+                       capture_output=True, timeout=60)
+    rc = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/cdac.tcl", "cdac.gds"],
+                   cwd=work, stdin=subprocess.DEVNULL, capture_output=True, timeout=300)
+    gds = work / "cdac.gds"
+    assert gds.is_file() and gds.stat().st_size > 0, "magic wrote no GDS"
+    return gds
+
+
+def test_drawn_cdac_is_centred(tmp_path):
+    result = run_checks(build_cdac(tmp_path), "--centroid")
+    rows = centroid_rows(result)
+    assert len(rows) == 24
+    assert all(row[4] == "ok" for row in rows.values()), result.stdout
+    assert rows[(1, "p9")][0] == 256 and rows[(2, "C")][0] == 1
+
+
+def test_drawn_cdac_with_a_moved_unit_fails(tmp_path):
+    gds = build_cdac(tmp_path, "tests/cases/cdac_p2_unit_moved.patch")
+    result = run_checks(gds, "--centroid")
+    assert result.returncode == 1
+    rows = centroid_rows(result)
+    assert rows[(1, "p2")] == (2, 0.0, 1.0, 0.5, "OFF")
+    assert [key for key, row in rows.items() if row[4] == "OFF"] == [(1, "p2"), (2, "p2")]
