@@ -160,7 +160,7 @@ layout-check: layout
 	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac --centroid
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png --width 1000 --height 780
 
 # Datasheet curves in doc/, each drawn from the run just made (make -j 2 runs them side by side).
 # A convert or model run still draws its curve when one of its rows is unmet or unmeasured, and

@@ -232,34 +232,67 @@ Layout of the cdac
 
 The cdac is drawn by layout/cdac.tcl in Magic from the kit's cap_cmim and MOSFET generators
 (``make layout``), and the picture is doc/cdac_layout.png (``make layout-png``). Each array is
-38 columns of 16 units, 2 x 2 um cap_cmim at a pitch of 4.0 x 4.4 um, inside a ring of dummy
-units. A column holds the units of one node from the bottom row up and dummies above them, so
-each node's bottom plate is one Metal5 strip that leaves the array at the bottom edge. The
-column map is mirrored about the centre of the array for p9 (16 columns), p8 (8), p7 (4) and
-p6 (2). The eight columns in the middle hold p5, p4, p3, p2, p1 and the bridge units V1, B and
-C, one column each, so their centroids are off the centre (see below).
+39 columns of 17 units, 2 x 2 um cap_cmim at a pitch of 4.0 x 4.4 um, inside a ring of dummy
+units. The groups p9 to p2 are each point-symmetric about the centre slot (column 19, row 8),
+so their centroids sit on the centre of the array in both directions, and p1 and the bridge
+units V1, B and C sit round that slot. The table gives the P array (the N array is drawn the
+same way), with columns and rows counted from 0 at the bottom left.
+
+=========  ==============================================  ==================================
+Group      Slots                                           Centroid (across, up), pitches
+=========  ==============================================  ==================================
+p9 to p6   the 15 outer columns each side, 16 units a      0, 0
+           column, rows 0 to 15 on the left and 1 to 16
+           on the right
+p5         columns 15 and 23, eight units each             0, 0
+p4         columns 16 and 22, four units each              0, 0
+p3         columns 17 and 21, two units each               0, 0
+p2         (17, 9) and (21, 7)                             0, 0
+p1         (18, 7)                                         -1, -1
+B, C       (18, 8) and (20, 8)                             -1, 0 and +1, 0
+V1         (19, 8) and (19, 9)                             0, +0.5
+=========  ==============================================  ==================================
+
+A group of two or more units must lie within 0.5 pitch of the centre across and up, and a
+single unit within 1 pitch. ``make layout-check`` reads the groups from the GDS (every unit of a
+group is placed through a cell named after it, such as unit_p5) and fails a group past its
+bound. Above B and C sit their landing units, with both plates on v1, which join the B and C
+top plates to the V1 bottom plates.
+
+Each bottom plate leaves its column on a Metal4 lane that runs down under the dummies below the
+node's lowest unit, so the dummies' grounded plates shield the lane from the top plates. The
+lanes of B and C run under the v1 column, 0.6 um from a narrow v1 lane on either side. There v1
+faces B and C rather than VSS, because v1 floats in conversion and its capacitance to a fixed
+node sets the weight of bit 0.
 
 =========  ==========================================================================
 Layer      Carries
 =========  ==========================================================================
-TopMetal1  top plates, one strip a column, joined over the bottom row
-TopMetal2  the top-plate bus across B and C, and the top plates over the rings
-Metal5     bottom plates, and the dummy ring to VSS
-Metal4     each column's exit down to its track
+TopMetal2  the top-plate bus across row 7 of each array, and the route over the ring
+TopMetal1  top plates, one strip a run of units, and the routes down between the arrays
+Metal5     bottom plates, the dummies and the ring to VSS, and the straps of the driver rows
+Metal4     each node's lane under its column, and the row tracks
 Metal3     one track a node under each array, and the VSS shield under the top-plate routes
 =========  ==========================================================================
 
-Under the arrays sit two transistor rows: the driver of every node (input switch, NAND and NOR
-gates and output pair, with each output PMOS in its own REFP well) for the P array on the left and
-the N array on the right, and the two top-plate switches between them. The top plates come
-down between the arrays on TopMetal1 over a Metal3 VSS shield to the switches. The 20 pF of
-reference decoupling (20 cap_cmim of 26 x 26 um) is one row under the drivers. Every dummy has
-both plates on VSS, so LVS drops it and the extracted netlist carries it as a shorted capacitor.
+A bottom plate also takes fringe from the top-plate strips of the columns beside it, and a
+dummy or the ring gives none. The strip is widened by 0.6 um on such a side, row by row, so that
+every node keeps its unit count in the extracted netlist. Nothing is widened towards B, C or
+their landing units, which are on v1.
 
-The groups p5 to p1 and the bridge units sit 0.5 to 3.5 unit pitches across and 4 to 7.5
-pitches below the array's centre. A linear gradient of the unit capacitance therefore shows in
-these small groups, and centring them needs the top-plate bus moved off the bottom row. This
-stays listed in ``signoff/pending``.
+Under each array stand its drivers (input switch, NAND and NOR gates and output pair, with each
+output PMOS in its own REFP well) in three rows: C, B, v1 and p1 next to the channel, p2 to p5
+below, and p6 to p9 at the bottom. Metal5 straps at the outer ends join the rows' supplies,
+inputs and controls, and the top-plate switches sit between the arrays in the first row. The
+v1 driver is placed under the v1 column, the only place where no other lane crosses the v1
+track. The 20 pF of reference decoupling (20 cap_cmim of 26 x 26 um) is two rows of ten under
+the drivers. Every dummy has both plates on VSS, so LVS drops it and the extracted netlist
+carries it as a shorted capacitor.
+
+The block is 341.2 x 241.4 um (82,366 um2, from the GDS of ``make layout``). On its extracted
+netlist the transfer row reads 0.041 to 0.059 LSB, transfer_566 0.080 to 0.110 LSB, msb_residue
+at most 0.036 LSB and array_dnl 0.370 LSB over typical, slow and fast (``signoff run
+signoff/cdac.toml``).
 
 signoff/cdac.toml judges the drawn cdac alone: the kit's DRC, LVS against circuits/cdac.sp,
 capacitance-only extraction, and three rows of our own on the extracted netlist at every corner,
