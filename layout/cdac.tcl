@@ -576,7 +576,7 @@ foreach item $placed {
     via_stack $lane_x $y_track metal3 metal5
 }
 
-# node tracks, each from its lanes to its driver's
+# node tracks, each from its lanes to its driver's and inside its array
 foreach {side x0} [list P $x_left N $x_right] {
     foreach node $tracks {
         set y_track [track_top [lsearch $tracks $node]]
@@ -590,6 +590,9 @@ foreach {side x0} [list P $x_left N $x_right] {
                 set x_min [expr {min($x_min, $x_a)}]
                 set x_max [expr {max($x_max, $x_b)}]
             }
+        }
+        if {$x_min < $x0 - $pitch_x || $x_max > $x0 + $columns * $pitch_x + $plate} {
+            error "the $node track of side $side runs past its array's edge"
         }
         rect metal3 $x_min [expr {$y_track - $track_width}] $x_max $y_track
     }
