@@ -155,12 +155,12 @@ build/layout/cdac.gds: layout/cdac.tcl layout/row_cells.tcl
 	    > magic.log 2>&1 < /dev/null
 	test -s $@
 
-# The project's own LU.b and wide-metal spacing checks of the drawn cdac
+# The project's own LU.b, wide-metal spacing and common-centroid checks of the drawn cdac
 layout-check: layout
-	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac
+	$(PYTHON_EXE) layout/checks.py build/layout/cdac.gds --top cdac --centroid
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cdac.gds doc/cdac_layout.png --width 1000 --height 780
 
 # Datasheet curves in doc/, each drawn from the run just made (make -j 2 runs them side by side).
 # A convert or model run still draws its curve when one of its rows is unmet or unmeasured, and
