@@ -57,9 +57,11 @@ runs_under() {
     [ "$1" = - ] || [ "$2" = "$1" ] || [ "$2" = "$chosen" ]
 }
 
-# A patched copy for the families of each experiment
+# A patched copy for the families of each experiment, made from a worktree of the revision
+# on which those families were recorded, since the patches do not apply to a redrawn cdac
+recorded=cb6b884
 for patch in $(echo "$families" | awk 'NF && $6 != "-" {print $6}' | sort -u); do
-    sh scripts/patched_copy.sh "build/families/copy_$patch" "tests/experiments/$patch.patch"
+    sh scripts/patched_copy.sh "build/families/copy_$patch" "tests/experiments/$patch.patch" "$recorded"
 done
 
 # Every family under every setting, longest first; FAMILY_RUN may name the settings to run
