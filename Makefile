@@ -56,7 +56,7 @@ flow-netlists: $(ROUTED)
 $(FLOW)/flow.txt: $(LOGIC)/sar_wake.json $(LOGIC)/sar_core.json $(wildcard scripts/flow/*) \
 		benches/flow.py ratio_sar/flow.py
 	mkdir -p $(FLOW)
-	python3 benches/flow.py > $@.partial
+	python3 benches/flow.py --build > $@.partial
 	mv $@.partial $@
 
 $(FLOW)/%_routed.sp: $(FLOW)/flow.txt scripts/netlist_spice.py

@@ -30,8 +30,7 @@ def run_logged(command, log_path, cwd, env):
         fail(f"{' '.join(map(str, command[:2]))} exited with {result.returncode}; see {log_path}")
 
 
-def run_block(block, power_net, work, flow_home, env):
-    folder = work / block
+def run_flow(block, power_net, folder, flow_home, env):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = ROOT / "build" / "logic" / f"{block}.v"
     if not netlist.is_file():
@@ -43,7 +42,12 @@ def run_block(block, power_net, work, flow_home, env):
                 f"BLOCK={block}", f"POWER_NET={power_net}", f"PROJECT={ROOT}",
                 f"WORK_HOME={folder}"], folder / "flow.log", folder, env)
 
+
+def judge_block(block, folder, logs, flow_home, env):
     results = folder / "results" / PLATFORM / block / "base"
+    if not (results / "6_final.odb").is_file():
+        fail(f"{results / '6_final.odb'} is missing; run make flow first")
+    logs.mkdir(parents=True, exist_ok=True)
     violations = route_violations(folder / "logs" / PLATFORM / block / "base" / "5_2_route.json")
 
     platform = pathlib.Path(flow_home) / "platforms" / PLATFORM / "lib"
@@ -51,8 +55,8 @@ def run_block(block, power_net, work, flow_home, env):
                       SLOW_LIB=str(platform / "sg13g2_stdcell_slow_1p08V_125C.lib"),
                       FAST_LIB=str(platform / "sg13g2_stdcell_fast_1p32V_m40C.lib"))
     run_logged(["openroad", "-no_init", "-exit", str(ROOT / "scripts" / "flow" / "timing.tcl")],
-               folder / "timing.log", folder, timing_env)
-    slacks = read_slacks((folder / "timing.log").read_text())
+               logs / "timing.log", logs, timing_env)
+    slacks = read_slacks((logs / "timing.log").read_text())
     for (corner, check), value in sorted(slacks.items()):
         print(f"{block} {corner} {'setup' if check == 'max' else 'hold'} slack {value:.4f} ns")
     print(f"{block} violations {violations}")
@@ -63,16 +67,22 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not pathlib.Path(flow_home, "Makefile").is_file():
         fail("FLOW_HOME does not hold the stock flow")
-    # Under signoff the bench runs in its own folder; make flow builds the netlists in build/
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES="1")
+
+    # make flow runs the flow into build/flow, once for every bench that simulates its
+    # netlists; the bench then judges that build, as signoff judges the drawn cdac's GDS
+    build = "--build" in sys.argv[1:]
+    work = ROOT / "build" / "flow"
+    logs_home = pathlib.Path(os.environ.get("SIGNOFF_DIR") or work)
 
     start = time.time()
     total = 0
     timed = []
     try:
         for block, power_net in BLOCKS.items():
-            violations, slacks = run_block(block, power_net, work, flow_home, env)
+            if build:
+                run_flow(block, power_net, work / block, flow_home, env)
+            violations, slacks = judge_block(block, work / block, logs_home / block, flow_home, env)
             total += violations
             timed.append(slacks)
         worst = worst_slacks(timed)

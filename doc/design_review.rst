@@ -64,7 +64,7 @@ First review of the plan
        logic's delay at the slow corner.
      - Costs margin
      - Every node's tau under 3.1 ns and matched, each driver scaled to its node.
-     - ``cdac_settle`` bench at the slow corner (project row ``msb_settling``), the MSB step
+     - ``cdac_settle`` bench at every corner (project row ``msb_residue`` of signoff/cdac.toml), the MSB step
        residue at 23.5 ns.
    * - R7
      - Thirty convert runs of 6 minutes fill four waves of 24 minutes on 8 cores.
@@ -79,7 +79,7 @@ First review of the plan
      - Costs margin
      - The C node of the N array goes to REFP in conversion, so the DAC is (code - 512) LSB.
      - ``convert_typical``, which should read 0 LSB at every level, and the ``cdac_transfer``
-       bench (project row ``dac_transfer``).
+       bench (project row ``transfer`` of signoff/cdac.toml).
    * - R9
      - The falling edge both latches the decision and resets the comparator, whose outputs
        clear within a few hundred ps, with no Liberty arc to time it.
