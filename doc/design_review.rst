@@ -309,9 +309,10 @@ reviewer who had not worked on it then checked the repair plan against its budge
      - The 22 driver and switch cells stand in one row 1.15 mm long, so the bottom-plate
        tracks run up to half a millimetre.
      - Costs area and wiring
-     - The leaner driver shortened the row (cdac area 112,195 um2 from 172,500 um2). Folding
-       the drivers beside each array is not built yet.
-     - The area and wiring figures of signoff/cdac.toml.
+     - The leaner driver shortened the row (cdac area 112,195 um2 from 172,500 um2). The
+       drivers now stand in three rows under their own array and the decoupling in two rows
+       of ten, so no bottom-plate track runs past its array's edge (X4).
+     - The area figure of signoff/cdac.toml, 82,366 um2.
    * - V6
      - Without PYTHON_EXE the layout tests and ``make layout-check`` failed.
      - A newcomer's make test fails
@@ -366,3 +367,87 @@ reviewer who had not worked on it then checked the repair plan against its budge
        drawing). One family, the LSB tail at vin = 0.10645 V, stops in no member under
        today's setting on either netlist, so it checks nothing (``families_silent`` in
        signoff/pending).
+
+Review of the extracted cdac in every run, and of the next work orders
+-----------------------------------------------------------------------
+
+A landing with the extracted cdac in every run was reviewed as netlists and waveforms, with a
+clean clone's CI held to 2 cores, six held-out convert runs and four whole runs with the
+clocks, top plates and inputs saved (X1 to X4). A reviewer who had not worked on it then
+checked the next work orders against their budgets (Y1 to Y5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At fast the comparator's input pair turns on within 0.2 ns of CMP_CLK rising and
+       moves the two top plates unequally, by up to 2 mV toward mid-scale, so the codes at
+       the ends of full scale read 1 LSB toward mid-scale. A residue read before the edge
+       cannot see it.
+     - 1 LSB of gain error at fast
+     - Read the residue 0.2 ns after CMP_CLK rises as well, and mend the kick at its cause.
+     - Not built yet (``residue_error`` in signoff/pending). The model has no parameter for
+       the kick and agrees within 1 LSB at fast (``model_agreement``).
+   * - X2
+     - The 2-core CI has no room for the model, the flow and the flow's netlist.
+     - Blocks landing on a 2-core machine
+     - Each addition measured on one run first. The flow runs once, in the build, and its
+       bench judges that build. The drawn cdac's own rows are judged in signoff/cdac.toml
+       alone.
+     - The CI held to 2 cores, recorded in the README with its run (``convert_cpu`` in
+       signoff/pending while it is past 110 minutes).
+   * - X3
+     - Eight rows of the specification, two planted faults and the datasheet were not built.
+     - Blocks the release
+     - The model, the logic bench, the reset test and the flow came next.
+     - ``array_dnl``, ``model_sndr``, ``model_agreement``, ``logic_bench``, ``logic_reset``,
+       ``flow_routing``, ``flow_slack_slow`` and ``flow_slack_fast``, the faults
+       ``sample_boot_small_boot_cap`` and ``sar_core_late_decision``, and doc/datasheet.rst.
+   * - X4
+     - Only p9 to p6 were in common centroid, and the drivers made a 1.15 mm strip.
+     - Misses use case 3 as written
+     - Every group centred on its array in both directions, the drivers under their own
+       array, the block within 100,000 um2.
+     - ``make layout-check``, which prints every group's centroid from the GDS (every group
+       within 0.5 pitch, p1, B and C within 1 pitch), and signoff/cdac.toml: 341.2 x 241.4 um,
+       82,366 um2, DRC and LVS clean, its rows met on the extracted cdac.
+   * - Y1
+     - The model's block runs inside every convert run and the flow's port buffers do not
+       fit the 2-core CI.
+     - Blocks landing on a 2-core machine
+     - The block runs inside a convert run cost at most 10 s of CPU, with the capacitances
+       read from the extracted netlist's text. The flow's netlist goes into the sleep bench
+       and the two LSB convert runs only, since it costs 51 % more CPU a run.
+     - ``model_cpu_s`` of every convert run (5.0 to 7.6 s in CI), ``powerdown_current``,
+       ``convert_lsb`` and ``wake_routed`` on the flow's netlist.
+   * - Y2
+     - Residue rows at +0.95 and -0.95 V would add six whole-macro runs.
+     - 16 minutes of a 2-core CI
+     - The residue rows are judged in the existing runs at 0.95020 and -0.94824 V.
+     - Not built yet (``residue_error`` in signoff/pending).
+   * - Y3
+     - With the model before the layout and gain work, its datasheet can go stale.
+     - Risks the model's close
+     - The model reads its parameters from each run, and the datasheet's curves come from a
+       committed script, which is run again when the layout or the comparator changes.
+     - ``make datasheet-plots``; the model's curves were drawn again on the redrawn cdac.
+   * - Y4
+     - A redrawn cdac breaks the patches that rebuild the old netlists of the stop families.
+     - Risks the layout work
+     - The families of an old netlist are built from a worktree of the revision on which
+       they were recorded (cb6b884), with the patch applied there. A netlist change is
+       checked by the sweep.
+     - scripts/families.sh and ``make sweep`` on the redrawn cdac (runs/sweep_shunt12.txt).
+   * - Y5
+     - The decoupling row alone was 635 um wide, so the area and aspect bars could not both
+       hold.
+     - The bar fails as drafted
+     - The decoupling in two rows of ten, the drivers under their own array.
+     - The area and sides of the block from the GDS, 341.2 x 241.4 um (a ratio of 1.41), in
+       the README, and doc/cdac_layout.png drawn afresh.
