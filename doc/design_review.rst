@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn. Each finding below is a case that was
-worked by hand through the plan at its worst corner, with the fix that the design now carries
+worked through the plan at its worst corner, with the fix that the design now carries
 and the test or run that covers it. Rows, benches and make targets are named as they stand in
 the repository. Where a cover is not built yet, the case also stands in ``signoff/pending``.
 
