@@ -275,7 +275,7 @@ CPU time of a convert run
    which every convert run now needs (next entry), a frame costs 220 to 270 s of CPU in CI
    held to 2 cores, against the 150 s that a 2-core CI of 100 minutes needs.
 
-   We profiled one frame at typical (vin = 0.10645 V, the convert_lsb deck rerun by hand
+   We profiled one frame at typical (vin = 0.10645 V, the convert_lsb deck run again outside signoff
    with ngspice's statistics and an iteration probe, not kept in runs/). It took 259 s,
    4,797 accepted and 1,654 rejected time points and 23,541 iterations, and 90 % of the
    time went to device evaluation. The deck holds 1,905 MOSFETs.
