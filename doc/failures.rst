@@ -314,10 +314,10 @@ CPU time of a convert run
    other runs on the other six cores for its first 55 minutes.
 
 Convert runs with the extracted cdac
-   The drawn cdac matches its schematic and meets its own rows on the extracted netlist, but
-   with that netlist in the convert runs the sweep of all 32 runs did not go through at first.
-   Each attempt changed the step sequence and moved the stops. None of these circuit changes
-   is in this revision:
+   The drawn cdac matched its schematic and met its own rows on the extracted netlist. When
+   the extracted netlist first went into the convert runs, the sweep of all 32 runs did not go
+   through. Each of the attempts below changed the step sequence and moved the stops, and
+   none of their circuit changes is in the design:
 
    1. With a 0.5 um comparator latch tail, the typical runs at vin = 0.52832 V and
       0.10645 V stopped at 1011.81 and 1961.71 ns, 1.8 ns after the CLK edge that fires the
