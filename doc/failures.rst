@@ -131,7 +131,20 @@ Slow small nodes on the extracted cdac
    most 1 um long (0.75 um at p3, 0.5 um at p4) and the PMOS at most 0.25 um, with p5's PMOS
    widened to 0.5 um and p4's to 0.25 um. dac_tau reads 1.50 ns at slow and 1.34 ns at fast
    and msb_settling 0.036 LSB at fast (extracted, cdac_settle), and the slow convert run at
-   vin = 0.10645 V reads 566 where it read 567.
+   vin = 0.10645 V reads 566 where it read 567. In the common-centroid drawing the small
+   nodes have longer lanes, and dac_tau reads 2.00 ns at slow (p2's NMOS side on the N array)
+   and 1.49 ns at fast (``signoff sim`` of cdac_settle on the redrawn cdac).
+
+Bit 0 light on the centred bridge
+   With V1 at the array's centre, its lane ran about 40 um under grounded dummies. V1 had
+   11.7 fF to VSS against 8.1 fF before and only 2.8 fF to B and C against 5.1 fF, so bit 0
+   was 19 % light, and transfer read 0.195 LSB at fast and transfer_566 0.147 LSB at typical
+   (extracted, first common-centroid drawing). Metal3 strips of V1 under the B and C lanes
+   added 5.9 fF to VSS and left bit 0 15 % light. B and C now take their lanes under the V1
+   column, 0.6 um either side of a 0.4 um V1 lane, which gives 8.3 fF to VSS and 5.1 fF to B
+   and C, and transfer reads 0.041 to 0.059 LSB and transfer_566 0.080 to 0.110 LSB
+   (signoff/cdac.toml on the redrawn cdac). p4 to p1 still read 0.018 to 0.030 units low
+   against p9 on the extracted netlist, which is most of what transfer_566 shows.
 
 Code 566 read as 567 with the extracted cdac
    With the drawn cdac extracted, the convert run at vin = 0.10645 V (the middle of code 566)
