@@ -404,9 +404,11 @@ late. On a patched copy the bench counts 56 failures on the RTL and 57 on the ne
 Logic flow
 ----------
 
-The flow bench (benches/flow.py) runs the stock OpenROAD flow of the PDK (platform
+``make flow`` (benches/flow.py --build) runs the stock OpenROAD flow of the PDK (platform
 ihp-sg13g2, scripts/flow/config.mk) on the Yosys netlist of each block, one block at a time
-on one thread, and reads the routed result. sar_core and sar_wake are separate blocks with
+on one thread, into build/flow. The flow bench judges that build, as signoff judges the drawn
+cdac's GDS, so the flow runs once in CI for both the bench and the transistor runs that
+simulate its netlists. sar_core and sar_wake are separate blocks with
 their own grid (scripts/flow/pdn.tcl): followpins and TopMetal1 stripes on VDDD_SW for
 sar_core and on VDDD for sar_wake. Routed as one block, EN low would either cut the supply of
 the gate that drives SLEEP or never switch the core off, and the flow rows would still pass.
