@@ -28,69 +28,83 @@ LSB, so each side holds 515 cap_cmim units instead of 1024. The design is explai
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`bash .ci/run` on a clean clone with an
-empty HOME, held to 2 cores with taskset, which runs `signoff run signoff/sar_adc.toml`) of the
-revision f3ba418, whose circuits, layout and benches are the same as this revision's. The logic runs as synthesized stdcells and the cdac as its drawn and
-extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, convert_lsb and
-cdac bench. The other blocks are schematics, and the model is not built, so no figure comes
-from the model. The whole report is `build/signoff/sar_adc/report.json` and `spec/table.md`
-after a run.
+Every figure below comes from one whole sign-off run of the revision aa66c24, whose circuits,
+layout, logic and benches are the same as this revision's: `bash .ci/run` on a clean clone
+with an empty HOME, held to 2 cores with taskset, which runs `signoff run` on
+signoff/cdac.toml and signoff/sar_adc.toml. Both ended in SIGNOFF PASS. The cdac is its drawn
+and extracted netlist (layout/cdac.tcl and doc/cdac_layout.png) in every convert, cdac and
+model bench, the logic runs as sg13g2 stdcells (the Yosys netlists in the convert runs, the
+stock flow's final netlists in the sleep bench and the two LSB convert runs), and the other
+analog blocks are schematics. The model's figures come from the model with its parameters
+from block runs at the same corner. The datasheet (doc/datasheet.rst) has the same figures
+with its curves, and the whole report is `build/signoff/sar_adc/report.json` after a run.
 
-| Row | Limit | Result | Corner | State |
-|---|---|---|---|---|
-| convert_typical | 3 LSB | 1 LSB (999 for 998 at vin = 0.9502 V in the first conversion), 0 LSB at every other level and conversion | typical | met |
-| convert_corners | 3 LSB | 1 LSB at typical, 0 LSB at slow, 1 LSB at fast | all | met |
-| wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | met |
-| active_power | 180 uW | 45.3 to 49.5 uW | typical | met |
-| powerdown_current | 3 uA | 0.93 uA | fast | met |
-| comparator_delay | 5 ns | 3.04 ns, worst of common modes 0.35 to 0.65 V | slow | met |
-| comparator_offset | 2.0 mV | 1.61 mV sigma over 30 samples | typical | met |
-| comparator_noise | 500 uV rms | 83 to 144 uV rms (estimate from .noise) | all | met |
-| array_dnl, model_sndr, model_agreement | | model not built | | pending |
-| logic_bench, logic_reset, flow rows | | not built | | pending |
+| Row | Limit | Result | Corner | Source | State |
+|---|---|---|---|---|---|
+| convert_typical | 3 LSB | 0 LSB at every level, both conversions | typical | transistors, extracted cdac | met |
+| convert_corners | 3 LSB | 0 LSB at typical and slow, 1 LSB at fast (27, 135, 889 and 997 for 26, 134, 890 and 998) | all | transistors, extracted cdac | met |
+| wake | 1200 ns | 1048.5 ns (fast) to 1049.2 ns (slow) | all | transistors, extracted cdac | met |
+| active_power | 180 uW | 45.5 to 49.5 uW | typical | transistors, extracted cdac | met |
+| powerdown_current | 3 uA | 1.25 uA, with the decap leakage bound | fast | schematic, the flow's logic netlist | met |
+| comparator_delay | 5 ns | 3.04 ns, worst of common modes 0.35 to 0.65 V | slow | schematic | met |
+| comparator_offset | 2.0 mV | 1.61 mV sigma over 30 samples | typical | schematic | met |
+| comparator_noise | 500 uV rms | 83 to 145 uV rms (estimate from .noise) | all | schematic | met |
+| array_dnl | 0.9 LSB | 0.339 (typical) to 0.370 LSB (slow, fast), worst of 100 draws; 0.370 LSB on the cdac alone | all | model, extracted cdac | met |
+| model_sndr | 56 dB | 60.74 dB, worst of the same draws | typical | model | met |
+| model_sndr_stretch | 58 dB | 60.74 dB | typical | model | met (stretch) |
+| model_inl_stretch | 1 LSB | 0.28 to 0.32 LSB | all | model | met (stretch) |
+| model_agreement | 1 LSB | 0 LSB at typical and slow, 1 LSB at the four outer levels at fast | all | model against transistors | met |
+| logic_bench | 0 | 0 failures, RTL and netlist | - | Icarus | met |
+| logic_reset | 0 | 0 unknown outputs | - | Icarus, netlist | met |
+| flow_routing | 0 | 0 violations, both blocks | - | stock flow | met |
+| flow_slack_slow | 0 ns | 0.012 ns (sar_core, trial flop to DACP[0]) | slow, 5 % derate | stock flow | met |
+| flow_slack_fast | 0 ns | 0.133 ns (hold, sar_wake) | fast, 5 % derate | stock flow | met |
 
-Every convert run goes through to its last DONE, with chgtol = 1e-15 at reltol = 5e-4 and a
-1 Tohm node shunt (doc/architecture.rst). The 10 Gohm shunt used before also sat on the inner
-node of every cap_cmim and leaked each top plate through 19.5 Mohm, and with it the slow and
-fast codes leaned toward mid-scale by up to 2 LSB; with 1 Tohm the slow codes are exact and the fast
-ones lean by 1 LSB at the four outer levels (27 for 26, 135 for 134, 889 for 890, 997 for
-998), which experiment decks trace to the comparator's last decisions (doc/failures.rst,
-`residue_error` in `signoff/pending`). active_uw includes at most 0.014 uW carried by the
-shunts. The planted
-comparator fault (tests/faults/comparator_open_latch.patch) is caught by comparator_hold, and
-the layout fault of the cdac (one p9 unit moved to p8) by the transfer row at 1.03 to 1.04 LSB.
+Project rows from the same run:
 
-Project rows, from the same run and from signoff/cdac.toml in the same CI:
-
-| Row | Limit | Result | Bench |
+| Row | Limit | Result | Bench, configuration |
 |---|---|---|---|
-| convert_lsb | 0 LSB | 0 LSB at the middles of codes 511 and 512 | convert_lsb, typical |
+| convert_lsb | 0 LSB | 0 LSB at the middles of codes 511 and 512 | convert_lsb (the flow's logic netlist), typical |
+| wake_routed | 1200 ns | 1049.2 ns | convert_lsb, typical |
 | comparator_hold | 1 | 1 at every corner | comparator |
 | sample_boot_settle | 0.5 mV | 0.115 mV (fast, full-scale step) | sample_boot |
-| sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
 | sample_boot_stress | 1.65 V | 1.38 V (fast) | sample_boot |
-| msb_settling | 0.25 LSB | 0.035 LSB (fast, extracted) | cdac_settle |
-| dac_tau | 3.1 ns | 1.50 ns (typical, extracted) | cdac_settle |
-| dac_transfer | 0.2 LSB | 0.082 LSB at codes 512, 511, 134 and 135 (typical, extracted) | cdac_transfer |
-| transfer | 0.2 LSB | 0.074 to 0.095 LSB (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
-| transfer_566 | 0.2 LSB | 0.043 to 0.069 LSB at codes 566 and 567 (extracted, every corner) | cdac_transfer, signoff/cdac.toml |
-| topswitch_ron | 2 kohm | 0.85 kohm | topswitch, slow |
-| topswitch_leak | 0.5 LSB | 0.0080 LSB | topswitch, fast |
-| vcm_wake_error | 20 mV | 0.88 mV (slow) | vcm_wake |
-| vcm_boost_stress | 1.65 V | 1.48 V (fast) | vcm_wake |
-| vcm_sleep_leak | 0.2 uA | 0.001 uA | vcm_wake, fast |
+| sample_boot_leak | 0.1 uA | 0.045 uA (fast) | sample_boot |
+| vcm_wake_error | 20 mV | 0.89 mV (slow) | vcm_wake |
+| vcm_boost_stress | 1.65 V | 1.49 V (fast) | vcm_wake |
+| vcm_sleep_leak | 0.2 uA | 0.001 uA (fast) | vcm_wake |
+| msb_residue | 0.25 LSB | 0.036 LSB (fast) | cdac_settle, signoff/cdac.toml |
+| dac_tau | 3.1 ns | 2.00 ns (slow) | cdac_settle, signoff/cdac.toml |
+| transfer | 0.2 LSB | 0.041 to 0.059 LSB at codes 512, 511, 134 and 135 | cdac_transfer, signoff/cdac.toml |
+| transfer_566 | 0.2 LSB | 0.080 to 0.110 LSB at codes 566 and 567 | cdac_transfer, signoff/cdac.toml |
+| topswitch_ron | 2 kohm | 0.85 kohm (slow) | topswitch, signoff/cdac.toml |
+| topswitch_leak | 0.5 LSB | 0.0081 LSB (fast) | topswitch, signoff/cdac.toml |
 
-The CI run held to 2 cores took 102.3 minutes (6,138 s), inside the 120 minute limit but past
-the 100 minutes that leave room for the model's runs and the flow. For its first 55 minutes
-two sweeps of three convert runs each and two runs of the settings check shared the other six
-cores. The previous such run (556d9aa, with the 10 Gohm shunt and a sweep on the other cores
-for its first 51 minutes) took 113.4 minutes. The 32 convert runs took 10,395 s of CPU in all:
-444 to 551 s at typical (two conversions), 251 to 277 s at slow, 214 to 240 s at fast and 221
-to 231 s for the two convert_lsb levels (one conversion each). The typical runs are past the
-300 s budget of one run, and every frame is past the 150 s that would keep the CI near 100
-minutes once the model's runs are added. That stays open as `convert_cpu` in
-`signoff/pending`, and doc/failures.rst has the attempts and a profile of one frame, in which
-the logic's clock path at every CLK edge takes most of the time.
+The cdac rows are judged on the extracted netlist at every corner in signoff/cdac.toml, which
+also judges DRC (zero errors), LVS (a match) and array_dnl on the cdac alone.
+
+Every convert run goes through to its last DONE with one simulator setting, chgtol = 1e-15
+at reltol = 5e-4 with a 1 Tohm node shunt, chosen on the stop families and the sweeps in
+runs/ (doc/architecture.rst). The fast codes lean 1 LSB toward mid-scale at the four outer
+levels, from the comparator's kick on the top plates during the decision (review X1); the
+residue row that will judge it is not built yet (`residue_error` in `signoff/pending`).
+active_uw includes at most 0.014 uW carried by the node shunts.
+
+The drawn cdac is 341.2 x 241.4 um (82,366 um2, from the GDS of the same run), with every
+group of both arrays centred on its array (`make layout-check` prints each group's offset).
+Four planted faults are caught in the same run: the comparator's open latch by
+comparator_hold, the undersized boot capacitor of sample_boot by model_sndr, the late
+comparator window in sar_core by logic_bench, and one p9 unit drawn on p8 by the cdac's
+transfer row.
+
+The CI run held to 2 cores took 110.9 minutes (6,651 s), and half of its user plus system
+CPU is 108.2 minutes (12,988 s). A sweep of all 32 convert runs shared the other six cores
+for its first 39 minutes. The 32 convert runs took 456 to 535 s of CPU at typical (two
+conversions), 257 to 289 s at slow, 241 to 265 s at fast and 373 to 383 s for the two
+convert_lsb levels on the flow's netlist, of which the model's block runs took 4.4 to 7.0 s
+a run. A frame still costs more than the 150 s that would leave room below the 110 minutes,
+which stays open as `convert_cpu` in `signoff/pending`. The flow takes 143 s of CPU in the
+build and its bench under a second, and the model bench 11 s a corner.
 
 ## Running it
 
