@@ -400,8 +400,10 @@ checked the next work orders against their budgets (Y1 to Y5).
      - Each addition measured on one run first. The flow runs once, in the build, and its
        bench judges that build. The drawn cdac's own rows are judged in signoff/cdac.toml
        alone.
-     - The CI held to 2 cores, recorded in the README with its run (``convert_cpu`` in
-       signoff/pending while it is past 110 minutes).
+     - The CI held to 2 cores at aa66c24, recorded in the README: 110.9 minutes of wall time
+       with a sweep on the other six cores for its first 39 minutes, and 108.2 minutes by
+       half of its user plus system CPU. A frame still costs more than 150 s of CPU
+       (``convert_cpu`` in signoff/pending).
    * - X3
      - Eight rows of the specification, two planted faults and the datasheet were not built.
      - Blocks the release
