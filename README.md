@@ -99,7 +99,9 @@ transfer row.
 
 The CI run held to 2 cores took 110.9 minutes (6,651 s), and half of its user plus system
 CPU is 108.2 minutes (12,988 s). A sweep of all 32 convert runs shared the other six cores
-for its first 39 minutes. The 32 convert runs took 456 to 535 s of CPU at typical (two
+for its first 39 minutes. A later CI run on 8 cores of df73b8c (docs only after aa66c24)
+passed both configurations in 37.6 minutes, against the 30-minute aim, and half of its user
+plus system CPU is 114.6 minutes, since each run costs more CPU on a fully loaded machine. The 32 convert runs took 456 to 535 s of CPU at typical (two
 conversions), 257 to 289 s at slow, 241 to 265 s at fast and 373 to 383 s for the two
 convert_lsb levels on the flow's netlist, of which the model's block runs took 4.4 to 7.0 s
 a run. A frame still costs more than the 150 s that would leave room below the 110 minutes,
