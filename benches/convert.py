@@ -148,12 +148,9 @@ def main():
     work = pathlib.Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    try:
-        vin = float(environment("SIGNOFF_VIN"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        vref = float(environment("SIGNOFF_VREF"))
-    except ValueError as error:
-        fail(f"a parameter is not a number: {error}")
+    vin = BENCH.number("SIGNOFF_VIN")
+    vdd = BENCH.number("SIGNOFF_VDD")
+    vref = BENCH.number("SIGNOFF_VREF")
 
     # Active power is judged at typical alone and needs the second frame, so the other
     # corners stop after the first DONE, which is all that wake and the code need.

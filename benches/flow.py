@@ -10,6 +10,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.bench import Bench  # noqa: E402
 from ratio_sar.flow import FlowError, read_slacks, route_violations, worst_slacks  # noqa: E402
 
 # Routed as one block, EN low would cut the supply of the gate that drives SLEEP, or the
@@ -18,9 +19,7 @@ BLOCKS = {"sar_core": "VDDD_SW", "sar_wake": "VDDD"}
 PLATFORM = "ihp-sg13g2"
 
 
-def fail(message):
-    print(f"flow: {message}", file=sys.stderr)
-    sys.exit(1)
+fail = Bench("flow").fail
 
 
 def run_logged(command, log_path, cwd, env):

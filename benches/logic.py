@@ -9,14 +9,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from ratio_sar.bench import Bench  # noqa: E402
 from ratio_sar.logic import LogicError, read_count, sdf_for_icarus  # noqa: E402
 
 BLOCKS = ("sar_wake", "sar_core")
 
 
-def fail(message):
-    print(f"logic: {message}", file=sys.stderr)
-    sys.exit(1)
+fail = Bench("logic").fail
 
 
 def run(command, log_path, folder):

@@ -12,7 +12,7 @@ if [ -d "$copy" ]; then
 fi
 
 if [ -n "$revision" ]; then
-    git worktree add --detach --force "$copy" "$revision" >/dev/null 2>&1
+    git worktree add --detach --force "$copy" "$revision" >/dev/null
     patch -s -d "$copy" -p1 < "$patch_file"
     make -s -C "$copy" logic layout >/dev/null
     exit 0
